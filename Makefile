@@ -1,0 +1,50 @@
+# RUBATO channel: build, benches and sign-off
+
+CONFIG   := signoff/rubato.toml
+CORNER   ?= tt
+JOBS     ?= $(shell nproc)
+IVERILOG ?= iverilog
+
+RTL_BUILD := build/rtl
+
+.PHONY: all rtl ramp linearity bench unit-tests signoff test clean
+
+all: rtl
+
+# control block and the linearity bench logic, compiled for ngspice's d_cosim
+rtl: $(RTL_BUILD)/rubato_ctrl.vvp $(RTL_BUILD)/linearity_logic.vvp
+
+$(RTL_BUILD)/rubato_ctrl.vvp: rtl/rubato_ctrl.sv
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -o $@ -s rubato_ctrl $^
+
+$(RTL_BUILD)/linearity_logic.vvp: benches/linearity_logic.sv rtl/rubato_ctrl.sv
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -o $@ -s rubato_linearity_logic $^
+
+# one bench at one corner, for example: make bench BENCH=unit CORNER=slow_cold
+bench: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+ramp: rtl
+	signoff sim $(CONFIG) ramp --corner $(CORNER)
+
+linearity: rtl
+	signoff sim $(CONFIG) linearity --corner $(CORNER)
+
+unit-tests:
+	python3 -m pytest -q tests
+
+# every configuration in signoff/, whole
+signoff: rtl
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+test: unit-tests signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,179 @@
+ladder taps under the kick of the sigma array
+
+.include ../ip/track.sp
+.include ../ip/ladder.sp
+.include ../ip/sigma_array.sp
+
+.param vline={vdd-0.25}
+
+* supplies and references
+Vdda vdda 0 {vdd}
+Vrefh vrefh 0 1.0
+Vrefl vrefl 0 0.4
+
+* input: 0.4 V held in frames 0 to 3, 1.0 V from frame 4 on
+Vsig sig 0 PWL(0 0.4 147n 0.4 148n 1.0)
+Rsrc sig vin 500
+Rsrci sig vini 500
+
+* phases, 40 ns frames from c0, 50 ps edges, tap and input switches on one edge
+Vtrkn trk_n 0 PULSE({vdd} 0 15n 50p 50p 20.05n 40n)
+Vtrkp trk_p 0 PULSE(0 {vdd} 15n 50p 50p 20.05n 40n)
+Vrst rst 0 PULSE(0 {vdd} 0 50p 50p 7.45n 40n)
+Vtapn tap_n 0 PULSE({vdd} 0 15.1n 50p 50p 19.95n 40n)
+Vtapp tap_p 0 PULSE(0 {vdd} 15.1n 50p 50p 19.95n 40n)
+Vinn in_n 0 PULSE(0 {vdd} 15.1n 50p 50p 19.85n 40n)
+Vinp in_p 0 PULSE({vdd} 0 15.1n 50p 50p 19.85n 40n)
+
+* array on the ladder
+* Units 7 and 9 share a line with units 15 and 1. They see ideal taps here, and their
+* tap current is copied into the ladder, so that the ladder carries its full load.
+XTH vdda 0 vin hold trk_n trk_p rubato_track
+XLAD vrefh vrefl 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 rubato_ladder
+XARR vdda 0 vrefl t1 t2 t3 t4 t5 t6 tx7 t8 tx9 t10 t11 t12 t13 t14 t15 vrefh
++ hold rst tap_n tap_p in_n in_p g3p g3m g2p g2m g1p g1m hap ham hbp hbm rubato_array
+Vx7 tx7 0 0.6625
+Vx9 tx9 0 0.7375
+F7 0 t7 Vx7 1
+F9 0 t9 Vx9 1
+
+Vg3p g3p 0 {vline}
+Vg3m g3m 0 {vline}
+Vg2p g2p 0 {vline}
+Vg2m g2m 0 {vline}
+Vg1p g1p 0 {vline}
+Vg1m g1m 0 {vline}
+Vhap hap 0 {vline}
+Vham ham 0 {vline}
+Vhbp hbp 0 {vline}
+Vhbm hbm 0 {vline}
+
+* reference array on ideal taps
+XTHI vdda 0 vini holdi trk_n trk_p rubato_track
+XARI vdda 0 vrefl ti1 ti2 ti3 ti4 ti5 ti6 ti7 ti8 ti9 ti10 ti11 ti12 ti13 ti14 ti15 vrefh
++ holdi rst tap_n tap_p in_n in_p gi3p gi3m gi2p gi2m gi1p gi1m giap giam gibp gibm rubato_array
+Vti1 ti1 0 0.4375
+Vti2 ti2 0 0.475
+Vti3 ti3 0 0.5125
+Vti4 ti4 0 0.55
+Vti5 ti5 0 0.5875
+Vti6 ti6 0 0.625
+Vti7 ti7 0 0.6625
+Vti8 ti8 0 0.7
+Vti9 ti9 0 0.7375
+Vti10 ti10 0 0.775
+Vti11 ti11 0 0.8125
+Vti12 ti12 0 0.85
+Vti13 ti13 0 0.8875
+Vti14 ti14 0 0.925
+Vti15 ti15 0 0.9625
+
+Vgi3p gi3p 0 {vline}
+Vgi3m gi3m 0 {vline}
+Vgi2p gi2p 0 {vline}
+Vgi2m gi2m 0 {vline}
+Vgi1p gi1p 0 {vline}
+Vgi1m gi1m 0 {vline}
+Vgiap giap 0 {vline}
+Vgiam giam 0 {vline}
+Vgibp gibp 0 {vline}
+Vgibm gibm 0 {vline}
+
+* units 1 and 15 alone on ideal taps, for their own current
+XU1 gu1 ti1 holdi rst tap_n tap_p in_n in_p vdda 0 rubato_sigma_full
+XU15 gu15 ti15 holdi rst tap_n tap_p in_n in_p vdda 0 rubato_sigma_full
+Vgu1 gu1 0 {vline}
+Vgu15 gu15 0 {vline}
+
+.control
+set num_threads=1
+save v(t1) v(t8) v(t15) i(Vg3p) i(Vhap) i(Vhbm) i(Vgi3p) i(Vgiap) i(Vgibm) i(Vgu1) i(Vgu15)
+tran 10p 335.5n
+
+* end of Δt1 in frame 4 (after 0.4 V) and frame 8 (after 1.0 V)
+meas tran g3p_lo find i(Vg3p) at=174.95n
+meas tran hap_lo find i(Vhap) at=174.95n
+meas tran hbm_lo find i(Vhbm) at=174.95n
+meas tran gi3p_lo find i(Vgi3p) at=174.95n
+meas tran giap_lo find i(Vgiap) at=174.95n
+meas tran gibm_lo find i(Vgibm) at=174.95n
+meas tran gu1_lo find i(Vgu1) at=174.95n
+meas tran gu15_lo find i(Vgu15) at=174.95n
+meas tran g3p_hi find i(Vg3p) at=334.95n
+meas tran hap_hi find i(Vhap) at=334.95n
+meas tran hbm_hi find i(Vhbm) at=334.95n
+meas tran gi3p_hi find i(Vgi3p) at=334.95n
+meas tran giap_hi find i(Vgiap) at=334.95n
+meas tran gibm_hi find i(Vgibm) at=334.95n
+meas tran gu1_hi find i(Vgu1) at=334.95n
+meas tran gu15_hi find i(Vgu15) at=334.95n
+
+* tap voltage averaged over Δt1
+meas tran v01_lo avg v(t1) from=165n to=175n
+meas tran v08_lo avg v(t8) from=165n to=175n
+meas tran v15_lo avg v(t15) from=165n to=175n
+meas tran v01_hi avg v(t1) from=325n to=335n
+meas tran v08_hi avg v(t8) from=325n to=335n
+meas tran v15_hi avg v(t15) from=325n to=335n
+
+* unit currents. Unit 1 shares its line with unit 9 and unit 15 with unit 7 and a half
+* unit. Those sit on ideal taps in both arrays, so the difference of the lines is the
+* error of unit 1 or 15 alone.
+let ideal_t01_lo = -gu1_lo
+let ideal_t08_lo = -gi3p_lo
+let ideal_t15_lo = -gu15_lo
+let ideal_t01_hi = -gu1_hi
+let ideal_t08_hi = -gi3p_hi
+let ideal_t15_hi = -gu15_hi
+let i_t01_lo_na = 1e9*(ideal_t01_lo - hap_lo + giap_lo)
+let i_t08_lo_na = -1e9*g3p_lo
+let i_t15_lo_na = 1e9*(ideal_t15_lo - hbm_lo + gibm_lo)
+let i_t01_hi_na = 1e9*(ideal_t01_hi - hap_hi + giap_hi)
+let i_t08_hi_na = -1e9*g3p_hi
+let i_t15_hi_na = 1e9*(ideal_t15_hi - hbm_hi + gibm_hi)
+let tap_error_t01_lo_pct = 100*(1e-9*i_t01_lo_na/ideal_t01_lo - 1)
+let tap_error_t08_lo_pct = 100*(1e-9*i_t08_lo_na/ideal_t08_lo - 1)
+let tap_error_t15_lo_pct = 100*(1e-9*i_t15_lo_na/ideal_t15_lo - 1)
+let tap_error_t01_hi_pct = 100*(1e-9*i_t01_hi_na/ideal_t01_hi - 1)
+let tap_error_t08_hi_pct = 100*(1e-9*i_t08_hi_na/ideal_t08_hi - 1)
+let tap_error_t15_hi_pct = 100*(1e-9*i_t15_hi_na/ideal_t15_hi - 1)
+
+let worst = vector(6)
+let worst[0] = tap_error_t01_lo_pct
+let worst[1] = tap_error_t08_lo_pct
+let worst[2] = tap_error_t15_lo_pct
+let worst[3] = tap_error_t01_hi_pct
+let worst[4] = tap_error_t08_hi_pct
+let worst[5] = tap_error_t15_hi_pct
+let tap_error_pct_max = vecmax(abs(worst))
+
+* mean tap error over Δt1
+* The unit current at the end of Δt1 sees only the part of the tap error that moves
+* within Δt1. The part that stays through Δt1 shifts the reference just as much and
+* shows only here.
+let tap_mean_t01_lo_mv = 1000*(v01_lo - 0.4375)
+let tap_mean_t08_lo_mv = 1000*(v08_lo - 0.7)
+let tap_mean_t15_lo_mv = 1000*(v15_lo - 0.9625)
+let tap_mean_t01_hi_mv = 1000*(v01_hi - 0.4375)
+let tap_mean_t08_hi_mv = 1000*(v08_hi - 0.7)
+let tap_mean_t15_hi_mv = 1000*(v15_hi - 0.9625)
+
+let worst = vector(6)
+let worst[0] = tap_mean_t01_lo_mv
+let worst[1] = tap_mean_t08_lo_mv
+let worst[2] = tap_mean_t15_lo_mv
+let worst[3] = tap_mean_t01_hi_mv
+let worst[4] = tap_mean_t08_hi_mv
+let worst[5] = tap_mean_t15_hi_mv
+let tap_mean_mv_max = vecmax(abs(worst))
+
+print i_t01_lo_na i_t08_lo_na i_t15_lo_na i_t01_hi_na i_t08_hi_na i_t15_hi_na
+print tap_error_t01_lo_pct tap_error_t08_lo_pct tap_error_t15_lo_pct
+print tap_error_t01_hi_pct tap_error_t08_hi_pct tap_error_t15_hi_pct
+print tap_error_pct_max
+print tap_mean_t01_lo_mv tap_mean_t08_lo_mv tap_mean_t15_lo_mv
+print tap_mean_t01_hi_mv tap_mean_t08_hi_mv tap_mean_t15_hi_mv
+print tap_mean_mv_max
+.endc
+
+.end

@@ -1,0 +1,72 @@
+# RUBATO
+
+RUBATO is a 4-bit Gray-code folding ADC channel that converts at 25 MS/s on
+IHP SG13G2, tiled once per column of an analog matrix-vector array. Its
+folding is done by dynamic MOS-C sigmoid units: each unit is a subthreshold
+nMOS source-coupled to a cap_cmim, its gate steps from a ladder tap to the held
+input, and its current at the decision is a logistic sigmoid of that step with
+offset and amplitude set by the clock rather than by threshold mismatch
+(Genov and Cauwenberghs, "Dynamic MOS Sigmoid Array Folding Analog-to-Digital
+Conversion", sections II and III). Every block is hand-written SPICE on the
+kit's sg13_lv devices, rppd and cap_cmim; the control block is SystemVerilog.
+
+```
+vin ─► rubato_track (bootstrapped T/H, 3 pF) ─► hold ─┐
+                                                      ▼
+vrefh ─► rubato_ladder (16 rppd, 1 pF a tap) ─► rubato_array: 15 full + 5 half units
+vrefl ─┘                                              │ g3 g2 g1 ha hb line pairs
+                                                      ▼
+      5 × (rubato_input_stage ─► rubato_comparator ─► rubato_latch) ─► g3 g2 g1 ha hb
+clk 200 MHz ─► rubato_ctrl (SystemVerilog) ─► rubato_drivers ─► T/H, array, stages, latches
+               g0 = ha xor hb, Gray to binary ─► code[3:0], valid
+```
+
+## Results
+
+RESULTS_TABLE
+
+## What it needs
+
+The tests run on a machine with the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45
+with its XSPICE `d_cosim` and the Icarus bridge (`ivlng`), Icarus Verilog and
+the project's sign-off command `signoff`. `signoff` is the project's sign-off:
+it runs the benches at the corners of `signoff/rubato.limits.toml` and holds
+each figure to its row. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off; `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`.
+
+Set-up on a fresh machine, from the project root:
+
+    bash .ci/install
+    make rtl
+
+The main job, the typical-corner ramp of the whole channel:
+
+    make ramp
+
+The tests (measurement unit tests, then `signoff run` on every configuration):
+
+    make test
+
+`make bench BENCH=unit CORNER=slow_cold` runs one bench at one corner, and
+`make linearity` the bisection at the typical corner.
+
+## Tree
+
+| path | contents |
+|---|---|
+| `ip/` | one block a file: ladder, track-and-hold, sigma array, input stage, bias, comparator, latch, drivers and the channel top |
+| `rtl/rubato_ctrl.sv` | 8-cycle sequencer, Gray-to-binary decoder |
+| `benches/` | ngspice decks of the channel (`ramp`, `linearity`) and of the blocks (`unit`, `taps`, `track`, `comparator`, `drivers`), the control include `ctrl.inc` and the bisection logic of the linearity bench |
+| `scripts/measure.py` | code errors, DNL, INL and missing codes from the decks' output |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | datasheet, design review, design notes |
+| `tests/` | unit tests of the measurements, with their cases |
+
+## Status
+
+The channel is a first cut on schematics: nothing is drawn yet, so every row
+that the specification sets on the extracted array is judged on the schematic
+array, and the layout, the model and the logic flow are open items. The open
+rows and parts, with their best figures, are in `signoff/pending`, which CI
+prints.

@@ -1,0 +1,48 @@
+# Design notes
+
+Each entry is a failure met while building the first channel, what caused it and
+what was done. Figures name the run that showed them; all are schematic
+simulations at nominal devices unless they say otherwise.
+
+## Unit gate floated with the tap switch's charge on it
+
+The first array opened the tap switch (M2) 100 ps before the input switch (M3)
+closed. In `unit` at tt the units with a 0.6 um pMOS M2 carried 2% less than an
+ideal step and those with an nMOS M2 2% more, because the turn-off charge of M2
+lifted or pulled the floating gate by up to 0.1 V for those 100 ps and the unit
+integrates exp(Vg/nVt). A make-before-break overlap of 100 ps was no better: the
+half unit's gate sat between tap 0 and its input until M2 opened, which cost it
+2.4%. The tap and input switches now change on the same driver stage (within
+7 ps in `drivers`), and M2 is a small CMOS pair. The half-to-full ratio error at
+vin = 1.0 V went from -1.15% to -0.03% at tt.
+
+## nMOS tap switch too weak at slow_cold
+
+With an nMOS M2 of 0.15 um on taps up to 0.625 V, the 10-LSB step in `unit` read
+-6.3% at slow_cold: with 0.45 V of gate drive at 1.08 V and -20 C the switch did
+not bring the gate back from the previous input to its tap during c7 to c2, so
+the unit integrated from too high a gate in the interval before the step. Every
+unit now has a CMOS M2 (0.3 um each); the same step reads +0.7%.
+
+## Line capacitance difference reaches the comparator
+
+`comparator` showed -160 nA of offset for a 15 fF line against a 30 fF one. At
+the hold release each line falls from vdda to its cascode node, and the charge
+that moves is still settling in the storage devices at the end of c4. The plus and
+minus lines of every folding circuit now carry the same number of M1 slices: an
+off dummy slice sits on each line that would otherwise be one half unit short.
+
+## Half units drew their step from a recovering tap
+
+`taps` showed the mean of tap 8 over the first interval 2.1 mV off at tt, against
+a 0.4 mV budget. Most of it was the five half units, whose gates step from tap 0
+to tap 8 at c3 and take their charge from the ladder, which then recovers with a
+time constant of several ns while those units integrate. The half units now step
+from tap 0 to the top of the ladder, which the reference supply holds.
+
+## Hold capacitor too small for the gates that share it
+
+The first channel ramp at tt held 20 to 60 mV below the input: a gain of 0.934
+(measured in `track`) and about -20 mV of switch charge. The 15 unit gates share
+their charge with the hold node when the input switches close, and the hold
+capacitor was 1 pF. It is now 3 pF.
