@@ -24,13 +24,13 @@ $(RTL_BUILD)/linearity_logic.vvp: benches/linearity_logic.sv rtl/rubato_ctrl.sv
 
 # one bench at one corner, for example: make bench BENCH=unit CORNER=slow_cold
 bench: rtl
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 ramp: rtl
-	signoff sim $(CONFIG) ramp --corner $(CORNER)
+	signoff sim $(CONFIG) ramp --corner $(CORNER) --samples 0
 
 linearity: rtl
-	signoff sim $(CONFIG) linearity --corner $(CORNER)
+	signoff sim $(CONFIG) linearity --corner $(CORNER) --samples 0
 
 unit-tests:
 	python3 -m pytest -q tests

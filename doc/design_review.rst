@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who saw only the
-specification and the plan, and a second set of cases came from a later reading
-of the same documents. The table keeps every finding with its failing case, its
+specification and the plan (ids O, L and B). A second set of cases came from a
+later reading of the same documents (R2). Once the timing and several blocks
+had changed, the changed plan was reviewed again by a reviewer who saw only the
+specification and that plan (R3). The table keeps every finding with its failing case, its
 severity, what was done and the bench or run that covers it. Figures are from
 schematic simulations at nominal devices and name their run; ``signoff sim
 signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
@@ -17,4 +19,88 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
      - severity
      - fix, or reason for none
      - test or run
-REVIEW_ROWS
+   * - O1, L2, B5
+     - A single-device input switch cannot pass 0.4 to 1.0 V at 1.08 V; at tt, vin = 0.944 V reads 11, 10, 10, 11 for codes 12 to 15.
+     - serious
+     - The input switch M3 is CMOS in every unit (nMOS 1.5 um, pMOS 0.5 um) and the tap switch M2 is CMOS too.
+     - ``unit``: units 2 and 10 at vin = 1.0 V against ideal steps, +0.40% at tt, +0.48% at slow_cold, +1.19% at fast_hot against 1% (open at fast_hot). ``ramp``: codes 12 to 15 right at tt and fast_hot.
+   * - O2, L1
+     - Without a sample the units integrate a moving input; a 12.28 MHz full-scale sine gives 4 dB of SNDR.
+     - serious
+     - A bootstrapped track-and-hold (8 um nMOS on 3 pF) samples at the end of c2 and holds through c6.
+     - ``track``: sampled error at full-scale Nyquist slew after gain, offset and delay, 0.35 mV at tt, 0.75 mV at slow_cold, 0.35 mV at fast_hot against 2 mV, with a gain of 0.956 at tt from the gates that share the hold. The model's SNDR row is open (no model yet).
+   * - O3, L4
+     - A gate that meets a final-value settling rule can still carry the wrong current, because the unit integrates its gate's whole path; tau = 0.45 ns gives INL 0.72 LSB.
+     - serious
+     - Settling is judged on the unit current against ideal gate steps. The tap and input switches change on one driver stage (within 7 ps in ``drivers``), so no gate floats between them.
+     - ``unit``: 2-LSB and 10-LSB steps and the half unit against ideal steps, and twice a half unit against a full unit, at tt the 2-LSB step reads -1.24%, the 10-LSB step +0.54%, the half unit +0.62% and twice a half unit +1.84% of a full unit; at fast_hot the half unit reads +3.98% and twice a half unit +5.64% (open against 2%).
+   * - O4, B1
+     - M1 takes its channel charge from the tap at reset and returns it early in the first interval; the reference moves 1.1 to 3.4 LSB.
+     - serious
+     - M1 is 0.25 um2 of gate (two 0.5/0.25 um slices) and every tap has 1 pF. The half units step to vrefh instead of tap 8.
+     - ``taps``: unit current at the end of the first interval on the ladder against ideal taps, 0.59% at tt, 0.41% at slow_cold, 0.63% at fast_hot against 1%; the mean tap error over the interval is 3.3, 3.4 and 3.1 mV against 0.4 mV (open). The mean tap error over the interval misses its 0.4 mV budget (open).
+   * - B2
+     - With one LSB circuit the comparator noise is 0.5 to 1.2 LSB rms.
+     - serious
+     - The LSB is split into ha and hb; the comparator's storage devices run at about 0.7 uA with W/L 0.1 and 10 fF of cross coupling.
+     - ``comparator``: noise estimate from .noise of the tracking state, 4.4 nA rms at tt, 3.7 at slow_cold, 5.2 at fast_hot, each an estimate. Over 5 nA at fast_hot (open).
+   * - B3
+     - cap_cmim mismatch over a 0.048 Isat/LSB slope gives 5.3 to 5.7 mV of offset sigma at fast_hot.
+     - serious
+     - The split LSB raises the slope; the unit capacitor is two 25 fF plates.
+     - Offset rows of ``linearity`` over ten seeds at slow_cold and fast_hot: worst transitions 32 mV at slow_cold and 41 mV at fast_hot against 6 mV; transitions 2 and 4 at slow_cold sit at the top of the bisection window in every seed (open).
+   * - L3
+     - At ff, 85 C, 1.08 V the line window is 0.95 to 0.98 V and a line at vdda - 0.2 V lets half units conduct backwards.
+     - serious
+     - The cascode nodes sit at a replica of vdda - 0.25 V: 0.93 V at tt, 0.86 V at slow_cold, 0.99 V at fast_hot (``comparator``, operating point).
+     - The crossing ff/1.08 V/85 C has not been run (open, ``crossings``).
+   * - B4
+     - With one LSB circuit, plus or minus 1.5% of Isat moves odd transitions 0.3 LSB at fast_hot.
+     - moderate
+     - The split LSB.
+     - ``linearity`` at fast_hot, DNL 0.85 LSB, INL 0.55 LSB, no missing codes (DNL open).
+   * - L5
+     - Edge units add crossings beyond the range, so 1.02 V reads 14 and 0.38 V reads 1.
+     - moderate
+     - No edge units.
+     - ``ramp``: 0.38 V reads 0 and 1.02 V reads 15 at tt, slow_cold and fast_hot.
+   * - O5
+     - At the hold release a line can sink more than I_B and cut its cascode off.
+     - moderate
+     - Not met: I_B is about 1 uA, below twice the largest line current, because a larger storage current raised the noise estimate above 5 nA. The stored current settles to 1.6% at tt, not 0.1%.
+     - ``comparator``: settle_pct, 1.6% at tt, 3.3% at slow_cold, 0.56% at fast_hot.
+   * - R2-1
+     - When the mux crosses, each line moves from its cascode node to the other; 5 mV between the nodes sends charge into both comparator sides as regeneration starts.
+     - serious
+     - Open. In a scratch copy 5 mV in series with one cascode gate gave 24.9 nA of offset with 15 fF lines. Shorting the comparator sides for 2.5 ns after the crossing cut that to 2.6 nA, but it would undo the storage devices' own offset cancellation (their gates are coupled to the opposite side), so it was not adopted.
+     - ``comparator`` over ten seeds at tt: offset sigma 13.5 nA against 1.5 nA (open), and the offset rows of ``linearity``.
+   * - R3-1
+     - A one-cycle first interval doubles the reset memory of the bottom taps at slow_cold: about 0.57 LSB at tap 1 with Vth near 0.5 V (review of the changed timing, hand model).
+     - serious
+     - Open. It matches the slow_cold ramp, which reads codes 1 to 6 low, but it is not confirmed by simulation yet.
+     - ``ramp`` and ``linearity`` at slow_cold, 12 code errors in the ramp; transitions 1 to 4 at the top of the bisection window.
+   * - R3-2
+     - The storage lag and the live half of the double sample set a common offset by analog time constants.
+     - moderate
+     - Open. The linearity run at tt shows transitions 1 to 4, 8 and 12 about 0.3 to 0.5 LSB high and 5 to 7 and 9 to 11 about 0.2 LSB low: the circuits whose lines carry one unit each sit high.
+     - ``linearity`` at tt, DNL 0.76 LSB, INL 0.42 LSB.
+   * - R3-3
+     - 1 uA per side is less than the line current at the start of tracking (1.3 uA at 27 C).
+     - moderate
+     - Open, as O5.
+     - As O5.
+   * - R3-4
+     - Nothing holds the lines during reset; they collapse and recover inside the first interval.
+     - moderate
+     - Open. The lines float from c7 to the end of c1 and the hold recharges them at c2.
+     - None yet.
+   * - R3-5
+     - The specification's two edge units are missing; with ideal sigmoids transitions 1 to 3 sit 0.11 LSB high at 85 C.
+     - moderate
+     - Kept as a departure from the specification's block list (L5); listed in ``signoff/pending``.
+     - ``ramp`` at fast_hot; ``linearity`` at fast_hot.
+   * - R3-6
+     - The unit drains sit at vdda in the first interval and at the cascode level in the second; the drain-induced shift does not cancel.
+     - minor
+     - Open. Holding the lines at 0.93 V in a scratch copy of the channel moved the transitions by less than 0.1 LSB.
+     - None yet.

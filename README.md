@@ -23,7 +23,34 @@ clk 200 MHz ─► rubato_ctrl (SystemVerilog) ─► rubato_drivers ─► T/H,
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/rubato.toml` on the schematics (no layout
+is drawn yet), nominal devices unless the row says seeds. The full table of
+every row and corner is `build/signoff/rubato/spec/table.md` after `make test`.
+
+| figure | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| ramp code errors (18 conversions) | 0 | 0 | 12 | 1 | met at tt, open at the corners |
+| DNL, worst (LSB) | 0.5 | 0.76 | 1.93 | 0.85 | open |
+| INL, worst, end points (LSB) | 0.6 | 0.42 | 1.48 | 0.55 | open at slow_cold |
+| missing codes | 0 | 0 | 2 | 0 | open at slow_cold |
+| offset sigma of a transition, 10 seeds (mV) | 6 | | 32 | 41 | open |
+| power, vdda and ladder (uW) | 300 | 74.3 | 57.7 | 96.4 | met (row at tt) |
+| DNL at 50 MS/s, stretch (LSB) | 0.5 | 1.76 | | | printed only |
+| SNDR near Nyquist, model (dB) | 23 | | | | model not built |
+
+Corners: tt is typical at 1.2 V and 27 C, slow_cold is ss at 1.08 V and -20 C,
+fast_hot is ff at 1.32 V and 85 C.
+
+One `linearity` run (137 conversions of the whole channel, 5.5 us of
+transient) takes about 19 CPU minutes at tt (1135 s of analysis), against a
+budget of 5. The time is all in the transient of the channel, which has 474
+transistors (112 of them in the drivers and 155 in the array), against the 320
+of the plan. A ramp run at tt with a relative tolerance of 1e-4 took 25,119 time
+points for 21 frames, about 30 a ns, at 7 to 8 ms each with the PSP models; we
+have not profiled where in a frame the points fall. The channel benches run at
+1e-3, which read the same codes in a third less time in one scratch comparison. A whole `signoff run` makes 24 linearity runs (three
+corners, ten seeds at each of slow_cold and fast_hot, the 50 MS/s stretch) and
+takes about an hour on 8 cores.
 
 ## What it needs
 

@@ -22,11 +22,15 @@ One conversion takes eight cycles of a 200 MHz clock (c0 to c7, 5 ns each).
 | ph_lat | c7 | the latches strobe; the decisions are registered at the end of c7 |
 
 A unit integrates on its tap for one cycle (c2) and on the held input for two
-(c3, c4) before the comparator stores its current. The first interval is the
-shorter one on purpose: the comparator's storage lags the line current by
-about 2 ns, and a one-cycle first interval puts a unit whose gate does not move
-at exactly half a unit's current where the comparator effectively samples.
-With equal intervals every transition sat 0.3 to 0.6 LSB high.
+(c3, c4) before the comparator stores its current. The plan had two cycles for
+both intervals, which cancels the offset of the sigmoid at the decision. With
+two, the ramp at tt read the code centres near both ends of the range one code
+low, because every transition sat 0.3 to 0.6 LSB high; with one, the ramp at tt
+reads every code right. The cause of the high transitions is not settled. The
+comparator stores the line currents with a lag of about 2 ns, and the unit
+drains step from vdda to the cascode level between the two intervals, and both
+push the transitions up. The shorter first interval costs margin at slow_cold,
+where the bottom taps are slow to leave reset (see the design review).
 
 Each unit's current at the decision is a logistic sigmoid of the step from its
 tap to the held input, about four LSB wide. The folding circuits sum the units
@@ -78,4 +82,48 @@ code[3:0] and valid.
 
 ## Results
 
-DATASHEET_RESULTS
+All figures are simulations of the schematics (nothing is drawn yet) from one
+`signoff run signoff/rubato.toml`; nominal devices unless a row says seeds.
+Unmet rows are listed with their reasons in `signoff/pending`.
+
+| figure | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| ramp code errors, 16 code centres and 0.38 V, 1.02 V | 0 | 0 | 12 | 1 |
+| DNL, worst (LSB) | 0.5 | 0.76 | 1.93 | 0.85 |
+| INL, worst, end points (LSB) | 0.6 | 0.42 | 1.48 | 0.55 |
+| missing codes | 0 | 0 | 2 | 0 |
+| offset sigma, worst transition, 10 seeds (mV) | 6 | | 32 | 41 |
+| power, vdda and ladder (uW) | 300 | 74.3 | 57.7 | 96.4 |
+
+![Transition levels less their taps, linearity runs at the three corners](transitions.png)
+
+The plot is made by `scripts/plot_transitions.py` from the three nominal
+linearity runs. At tt the transitions of the circuits whose lines carry a single
+unit each at the crossing (1 to 4, 8 and 12) sit 0.3 to 0.5 LSB high, and the
+others sit within 0.2 LSB. Transition 8 lies within 0.2 mV of the centre of code 8
+in the linearity run, where the input before each conversion is another
+transition's level; the ramp at tt reads code 8 right, but with no margin. At slow_cold transitions 1
+to 4 sit at the top of the bisection window, at least 2.2 LSB high.
+
+### Blocks
+
+| bench | figure | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| unit | twice a half unit against a full unit, saturated (%) | 2 | 1.84 | 1.69 | 5.64 |
+| unit | units 2 and 10 at vin = 1.0 V against ideal steps (%) | 1 | 0.40 | 0.48 | 1.19 |
+| taps | unit current at the end of the first interval against ideal taps (%) | 1 | 0.59 | 0.41 | 0.63 |
+| taps | mean tap error over the first interval (mV) | 0.4 | 3.29 | 3.39 | 3.05 |
+| track | sampled error at Nyquist slew after gain, offset and delay (mV) | 2 | 0.35 | 0.75 | 0.35 |
+| comparator | residual offset, nominal devices (nA) | 1 | 0.005 | 0.005 | 0.005 |
+| comparator | noise, estimate (nA rms) | 5 | 4.38 | 3.69 | 5.20 |
+| comparator | offset sigma, 10 seeds (nA) | 1.5 | 13.5 | | |
+| drivers | track switch open before the input switches close (ps) | 50 | 347 | 554 | 254 |
+| drivers | storage open before the mux crosses (ps) | 50 | 224 | 362 | 158 |
+
+The limits of the block rows are the project's own, from the budgets of the
+plan and its review.
+
+The comparator's noise is an estimate: ngspice has no periodic noise analysis,
+so the bench takes the gate noise of the tracking state from `.noise` and refers
+it to the input through the storage gm.
+

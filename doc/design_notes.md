@@ -46,3 +46,40 @@ The first channel ramp at tt held 20 to 60 mV below the input: a gain of 0.934
 (measured in `track`) and about -20 mV of switch charge. The 15 unit gates share
 their charge with the hold node when the input switches close, and the hold
 capacitor was 1 pF. It is now 3 pF.
+
+## Transitions high at tt with equal intervals
+
+With two cycles on the taps and two on the input, the ramp at tt read most code
+centres one code low (15 errors) once the hold was fixed, which put the
+transitions 0.3 to 0.6 LSB high. Holding the lines at 0.93 V instead of vdda
+(scratch copy of the channel) moved them by less than 0.1 LSB, and ideal taps
+did not move them at all. At the unit level (array alone, ideal hold and taps),
+a unit whose gate does not move carries 11% less than a half unit at the
+decision with equal intervals and 4% more with a 7.5 ns first interval. Reset now
+holds through c1, so the first interval is one cycle, and the ramp at tt reads
+every code right. The review of this timing traces the slow_cold failure to the
+same choice, so it is an open item, not a fix.
+
+## Hold offset from the input switches
+
+Closing 15 CMOS input switches with the pMOS twice the nMOS took the hold node
+down by about 13 mV at mid range (channel ramp at tt, held value at the end of
+c4). The pMOS channel charge and the falling in_p both pull charge out of the
+hold node. The nMOS is now 1.5 um against a 0.5 um pMOS, and the bootstrapped
+track switch went from 16 um to 8 um; the hold now sits 4 mV above the input at
+0.42 V and 8 mV below it at 0.98 V.
+
+## Operating point of the whole channel
+
+At slow_cold, and once at tt, the operating point of the channel failed through
+gmin and source stepping and then the transient fallback, with 'timestep too
+small' at the input node. The channel benches now start from rest (uic) with
+the ladder taps set by .ic, and reset runs for the first conversion.
+
+## Bisection stepped twice a conversion
+
+When reset grew to two cycles, the bisection logic of the linearity bench,
+which stepped on every clock edge that saw ph_rst, stepped twice a conversion
+and played one level for all 15 estimates. The measurement refused the record
+(the last transition below the first). The logic now steps on the first edge of
+ph_rst only.
