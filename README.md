@@ -71,7 +71,8 @@ The main job, the typical-corner ramp of the whole channel:
 
     make ramp
 
-The tests (measurement unit tests, then `signoff run` on every configuration):
+The tests (measurement unit tests, then `signoff run` on every configuration,
+about an hour on 8 cores):
 
     make test
 
@@ -89,6 +90,22 @@ The tests (measurement unit tests, then `signoff run` on every configuration):
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes |
 | `tests/` | unit tests of the measurements, with their cases |
+
+## Departures from the specification's block list
+
+The specification names four-transistor sigmoid units, two edge units and one
+comparator per bit. Each full unit here has eight devices: M1 and the reset
+device as two half slices (so that a half unit is exactly half), and CMOS tap
+and input switches, because no single device passes 0.4 to 1.0 V at 1.08 V. A
+track-and-hold samples the input, since the units integrate their gate's whole
+path and a moving input collapses the fold. The LSB is split into two circuits
+(ha and hb, g0 = ha xor hb) to give every crossing enough slope against noise
+and capacitor mismatch, and with the split the outer crossings needed no edge
+units, so inputs beyond the range read 0 and 15. The technique, the ladder,
+the half-capacitance references and the current-domain double sampling are as
+specified. Later design changes (reset through c1, half units stepping to
+vrefh) are described in `doc/datasheet.md` and were reviewed again
+(`doc/design_review.rst`).
 
 ## Status
 
