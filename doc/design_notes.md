@@ -14,7 +14,7 @@ integrates exp(Vg/nVt). A make-before-break overlap of 100 ps was no better: the
 half unit's gate sat between tap 0 and its input until M2 opened, which cost it
 2.4%. The tap and input switches now change on the same driver stage (within
 7 ps in `drivers`), and M2 is a small CMOS pair. The half-to-full ratio error at
-vin = 1.0 V went from -1.15% to -0.03% at tt.
+vin = 1.0 V went from -1.15% to -0.03% at tt in that version of the array.
 
 ## nMOS tap switch too weak at slow_cold
 
@@ -35,10 +35,14 @@ off dummy slice sits on each line that would otherwise be one half unit short.
 ## Half units drew their step from a recovering tap
 
 `taps` showed the mean of tap 8 over the first interval 2.1 mV off at tt, against
-a 0.4 mV budget. Most of it was the five half units, whose gates step from tap 0
-to tap 8 at c3 and take their charge from the ladder, which then recovers with a
-time constant of several ns while those units integrate. The half units now step
-from tap 0 to the top of the ladder, which the reference supply holds.
+a 0.4 mV budget. About 0.45 mV of it came from the five half units, whose gates
+stepped from tap 0 to tap 8 at c3 and took their charge from the ladder while
+their own current was being read. The half units now step from tap 0 to the top
+of the ladder, which the reference supply holds. The rest is the gate charge
+that every unit returns to its tap at c7, a steady current into a ladder of
+7.5 kohm at its middle; the mean error is 3.0 to 3.4 mV at the three corners
+with the final timing, and the row stays open. Scratch runs with 60 and 100 uA
+in the ladder brought it to 0.66 and 0.44 mV.
 
 ## Hold capacitor too small for the gates that share it
 
