@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the
 specification and the plan (ids O, L and B). A second set of cases came from a
 later reading of the same documents (R2). Once the timing and several blocks
-had changed, the changed plan was reviewed again by a reviewer who saw only the
-specification and that plan (R3). The table keeps every finding with its failing case, its
-severity, what was done and the bench or run that covers it. Figures are from
+had changed, the changed plan was reviewed again by a reviewer who saw only
+the specification and that plan (R3). The table keeps every finding with its
+failing case, its severity, what was done and the bench or run that covers it. Figures are from
 schematic simulations at nominal devices and name their run; ``signoff sim
 signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
 
@@ -23,7 +23,7 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
      - A single-device input switch cannot pass 0.4 to 1.0 V at 1.08 V; at tt, vin = 0.944 V reads 11, 10, 10, 11 for codes 12 to 15.
      - serious
      - The input switch M3 is CMOS in every unit (nMOS 1.5 um, pMOS 0.5 um) and the tap switch M2 is CMOS too.
-     - ``unit``: units 2 and 10 at vin = 1.0 V against ideal steps, +0.40% at tt, +0.48% at slow_cold, +1.19% at fast_hot against 1% (open at fast_hot). ``ramp``: codes 12 to 15 right at tt and fast_hot.
+     - ``unit``: units 2 and 10 at vin = 1.0 V against ideal steps, +0.40% at tt, +0.48% at slow_cold, +1.19% at fast_hot against 1% (open at fast_hot). ``ramp``: codes 12 to 15 right at tt; code 12 reads 11 at fast_hot, and codes 12 and 13 read one low at slow_cold, from the transition offsets of R3-1 and R3-2.
    * - O2, L1
      - Without a sample the units integrate a moving input; a 12.28 MHz full-scale sine gives 4 dB of SNDR.
      - serious
