@@ -72,7 +72,7 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
    * - R2-1
      - When the mux crosses, each line moves from its cascode node to the other; 5 mV between the nodes sends charge into both comparator sides as regeneration starts.
      - serious
-     - Open. In a scratch copy 5 mV in series with one cascode gate gave 24.9 nA of offset with 15 fF lines. Shorting the comparator sides for 2.5 ns after the crossing cut that to 2.6 nA, but it would undo the storage devices' own offset cancellation (their gates are coupled to the opposite side), so it was not adopted.
+     - Open. In a scratch copy 5 mV in series with one cascode gate gave 24.9 nA of offset with 15 fF lines. Shorting the comparator sides for 2.5 ns after the crossing cut that to 2.6 nA, but by hand analysis it would undo the storage devices' own offset cancellation (their gates are coupled to the opposite side), so it was not adopted.
      - ``comparator`` over ten seeds at tt: offset sigma 13.5 nA against 1.5 nA (open), and the offset rows of ``linearity``.
    * - R3-1
      - A one-cycle first interval doubles the reset memory of the bottom taps at slow_cold: about 0.57 LSB at tap 1 with Vth near 0.5 V (review of the changed timing, hand model).
