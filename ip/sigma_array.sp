@@ -4,7 +4,7 @@
 .subckt rubato_sigma_half line tap input rst tap_n tap_p in_n in_p vdda vssa
 * M1 W/L 2, W*L 0.125 um2: one half of the integrating device, subthreshold at the decision
 XM1 line gate source vssa sg13_lv_nmos w=0.5u l=0.25u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* M4 reset: 25 fF to vssa well inside c0 even against M1 in strong inversion
+* M4 reset: 25 fF to vssa well inside a cycle even against M1 in strong inversion
 XM4 source rst vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 25 fF, half of C = 50 fF
 XC1 source vssa cap_cmim w=4.04u l=4.04u
@@ -23,7 +23,7 @@ XCg gate vssa cparasitic c=0.6f
 
 * Full unit: exactly two half slices at the source node, one gate path
 .subckt rubato_sigma_full line tap input rst tap_n tap_p in_n in_p vdda vssa
-* M1 W/L 4, W*L 0.25 um2 in all: small gate charge on the tap, 130 nA stays subthreshold
+* M1 W/L 4, W*L 0.25 um2 in all: small gate charge on the tap; about 185 nA saturated at the decision, 46 nA a square, near the top of subthreshold
 XM1A line gate source vssa sg13_lv_nmos w=0.5u l=0.25u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM1B line gate source vssa sg13_lv_nmos w=0.5u l=0.25u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM4A source rst vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
