@@ -2,17 +2,18 @@
 
 * cells
 .subckt rubato_drivers_inv a y vdda vssa wn=0.3u wp=0.6u l=0.13u
-XMn y a vssa vssa sg13_lv_nmos w={wn} l={l} ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XMp y a vdda vdda sg13_lv_pmos w={wp} l={l} ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMn y a vssa vssa sg13_lv_nmos w={wn} l={l} ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} $ width set by each instance for its load
+XMp y a vdda vdda sg13_lv_pmos w={wp} l={l} ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} $ twice the nMOS for equal edges
 .ends rubato_drivers_inv
 
 * always-on transmission gate, one inverter delay without the inversion
 .subckt rubato_drivers_pass a y vdda vssa wn=0.3u wp=0.6u
-XMn y vdda a vssa sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XMp y vssa a vdda sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMn y vdda a vssa sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} $ sized like the inverter it stands beside
+XMp y vssa a vdda sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} $ as the nMOS, twice as wide
 .ends rubato_drivers_pass
 
 .subckt rubato_drivers_nand2 a b y vdda vssa wn=0.9u wp=0.9u
+* series nMOS 1.5 times the pMOS of an inverter, so the falling edge keeps pace
 XMn1 y a mid vssa sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 XMn2 mid b vssa vssa sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 XMp1 y a vdda vdda sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
@@ -20,6 +21,7 @@ XMp2 y b vdda vdda sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} 
 .ends rubato_drivers_nand2
 
 .subckt rubato_drivers_nand3 a b c y vdda vssa wn=1.2u wp=0.9u
+* three nMOS in series, so twice the width of a single one
 XMn1 y a mid1 vssa sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 XMn2 mid1 b mid2 vssa sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 XMn3 mid2 c vssa vssa sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
@@ -33,10 +35,10 @@ XMp3 y c vdda vdda sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} 
 * and stay within 10 ps of each other at every corner. The yt output
 * inverter is 25% wider because the pass gate hands it a slower edge.
 .subckt rubato_drivers_pair m yt yc vdda vssa wn=0.6u wp=1.5u mn=0.3u mp=0.6u
-Xpass m ta vdda vssa rubato_drivers_pass wn={mn} wp={mp}
-Xinv m tb vdda vssa rubato_drivers_inv wn={mn} wp={2*mn}
-Xout_t ta yt vdda vssa rubato_drivers_inv wn={1.25*wn} wp={1.25*wp}
-Xout_c tb yc vdda vssa rubato_drivers_inv wn={wn} wp={wp}
+Xpass m ta vdda vssa rubato_drivers_pass wn={mn} wp={mp} $ middle stage, a small load on m
+Xinv m tb vdda vssa rubato_drivers_inv wn={mn} wp={2*mn} $ as the pass gate, so both halves match
+Xout_t ta yt vdda vssa rubato_drivers_inv wn={1.25*wn} wp={1.25*wp} $ 25% wider for the slower pass-gate edge
+Xout_c tb yc vdda vssa rubato_drivers_inv wn={wn} wp={wp} $ output, sized per pair for its load
 .ends rubato_drivers_pair
 
 * phase drivers

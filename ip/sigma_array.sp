@@ -40,7 +40,7 @@ XCg gate vssa cparasitic c=0.6f
 
 * Dummy slice: an off M1 that gives a line the drain load of one half unit
 .subckt rubato_sigma_dummy line vssa
-XM1 line vssa vssa vssa sg13_lv_nmos w=0.5u l=0.25u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM1 line vssa vssa vssa sg13_lv_nmos w=0.5u l=0.25u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ the size of one M1 slice
 .ends rubato_sigma_dummy
 
 .subckt rubato_array vdda vssa t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
