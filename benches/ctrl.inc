@@ -1,12 +1,11 @@
 * rubato_ctrl in d_cosim (Icarus), with its clock, reset and bridges
-
-.param tclk=5n
+* The deck sets tclk and reset_release.
 
 * clock and reset
-* Rising edges cross vddd/2 at every multiple of tclk, and reset is released
-* a quarter cycle before 8*tclk, so conversion n runs from n*8*tclk on.
+* Rising edges cross vddd/2 at every multiple of tclk. Released a quarter
+* cycle before a multiple of 8*tclk, reset starts conversion 0 at that edge.
 Vclk clk 0 PULSE(0 {vddd} {tclk-25p} 50p 50p {tclk/2-50p} {tclk})
-Vrst_n rst_n 0 PWL(0 0 {7.75*tclk} 0 {7.75*tclk+50p} {vddd})
+Vrst_n rst_n 0 PWL(0 0 {reset_release} 0 {reset_release+50p} {vddd})
 
 * decisions in
 Actrl_in [clk rst_n g3 g2 g1 ha hb] [ctrl_clk ctrl_rst_n ctrl_g3 ctrl_g2 ctrl_g1 ctrl_ha ctrl_hb] ctrl_adc

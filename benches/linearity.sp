@@ -1,8 +1,8 @@
 RUBATO linearity: bisection of the 15 transitions on held inputs
 * Bench logic in Icarus (benches/linearity_logic.sv) gives each conversion the
 * middle of one transition's bracket and halves it by the code that comes back;
-* after eight rounds it plays each final estimate once, and the deck reads those
-* back from the input source.
+* after eight rounds it plays the final estimates one a clock cycle, and the
+* deck reads them back from the input source.
 
 .include ../ip/channel.sp
 
@@ -12,8 +12,13 @@ RUBATO linearity: bisection of the 15 transitions on held inputs
 .param t0={frame}
 
 Vdda vdda 0 {vdd}
-Vrefh vrefh 0 1.0
-Vrefl vrefl 0 0.4
+
+* Reference rails of a bank: a buffer of 1.5 ohm shared by 64 columns whose
+* kicks coincide looks like 100 ohm to one column.
+Vrefh vrefh_src 0 1.0
+Vrefl vrefl_src 0 0.4
+Rrefh vrefh_src vrefh 100
+Rrefl vrefl_src vrefl 100
 
 * rising edges cross vddd/2 at multiples of tclk; reset ends a quarter cycle
 * ahead of the edge at one frame, which starts the first conversion
@@ -46,7 +51,8 @@ Rsrc src vin 500
 XDUT vdda 0 vrefh vrefl vin ph_track ph_rst ph_hold ph_sel ph_trk ph_intg ph_lat g3 g2 g1 ha hb
 + rubato_channel
 
-* a warm-up conversion, 8 rounds of 15, then the 15 final estimates
+* a warm-up conversion, 8 rounds of 15, two frames until the last code is
+* judged, then the 15 final estimates, one a cycle
 * A relative tolerance of 1e-3 reads the same codes as 1e-4 in a third less time.
 .option reltol=1e-3
 
@@ -54,24 +60,25 @@ XDUT vdda 0 vrefh vrefl vin ph_track ph_rst ph_hold ph_sel ph_trk ph_intg ph_lat
 * so the run starts from rest (uic) with the ladder taps at their voltages;
 * reset and the first conversion bring up the rest.
 .ic v(xdut.t1)=0.4375 v(xdut.t2)=0.4750 v(xdut.t3)=0.5125 v(xdut.t4)=0.5500 v(xdut.t5)=0.5875 v(xdut.t6)=0.6250 v(xdut.t7)=0.6625 v(xdut.t8)=0.7000 v(xdut.t9)=0.7375 v(xdut.t10)=0.7750 v(xdut.t11)=0.8125 v(xdut.t12)=0.8500 v(xdut.t13)=0.8875 v(xdut.t14)=0.9250 v(xdut.t15)=0.9625
-.tran 10p {t0+136*frame} 0 100p uic
+.tran 10p {t0+122*frame+15*tclk} 0 100p uic
 
-.meas tran transition_01 find v(src) at={t0+121*frame+4*tclk}
-.meas tran transition_02 find v(src) at={t0+122*frame+4*tclk}
-.meas tran transition_03 find v(src) at={t0+123*frame+4*tclk}
-.meas tran transition_04 find v(src) at={t0+124*frame+4*tclk}
-.meas tran transition_05 find v(src) at={t0+125*frame+4*tclk}
-.meas tran transition_06 find v(src) at={t0+126*frame+4*tclk}
-.meas tran transition_07 find v(src) at={t0+127*frame+4*tclk}
-.meas tran transition_08 find v(src) at={t0+128*frame+4*tclk}
-.meas tran transition_09 find v(src) at={t0+129*frame+4*tclk}
-.meas tran transition_10 find v(src) at={t0+130*frame+4*tclk}
-.meas tran transition_11 find v(src) at={t0+131*frame+4*tclk}
-.meas tran transition_12 find v(src) at={t0+132*frame+4*tclk}
-.meas tran transition_13 find v(src) at={t0+133*frame+4*tclk}
-.meas tran transition_14 find v(src) at={t0+134*frame+4*tclk}
-.meas tran transition_15 find v(src) at={t0+135*frame+4*tclk}
+.meas tran transition_01 find v(src) at={t0+122*frame+0.6*tclk}
+.meas tran transition_02 find v(src) at={t0+122*frame+1.6*tclk}
+.meas tran transition_03 find v(src) at={t0+122*frame+2.6*tclk}
+.meas tran transition_04 find v(src) at={t0+122*frame+3.6*tclk}
+.meas tran transition_05 find v(src) at={t0+122*frame+4.6*tclk}
+.meas tran transition_06 find v(src) at={t0+122*frame+5.6*tclk}
+.meas tran transition_07 find v(src) at={t0+122*frame+6.6*tclk}
+.meas tran transition_08 find v(src) at={t0+122*frame+7.6*tclk}
+.meas tran transition_09 find v(src) at={t0+122*frame+8.6*tclk}
+.meas tran transition_10 find v(src) at={t0+122*frame+9.6*tclk}
+.meas tran transition_11 find v(src) at={t0+122*frame+10.6*tclk}
+.meas tran transition_12 find v(src) at={t0+122*frame+11.6*tclk}
+.meas tran transition_13 find v(src) at={t0+122*frame+12.6*tclk}
+.meas tran transition_14 find v(src) at={t0+122*frame+13.6*tclk}
+.meas tran transition_15 find v(src) at={t0+122*frame+14.6*tclk}
 .meas tran bisection_resolution param='32*20e-6'
+.meas tran bisection_half_window param='4096*20e-6'
 
 .save v(src)
 .end

@@ -9,11 +9,17 @@ RUBATO ramp: one conversion at each code centre, then 0.38 V and 1.02 V
 .param edge=50p
 * first conversion: reset ends just before the clock edge at one frame
 .param t0={frame}
+.param reset_release={t0-tclk/4}
 
 * supplies and references
 Vdda vdda 0 {vdd}
-Vrefh vrefh 0 1.0
-Vrefl vrefl 0 0.4
+
+* Reference rails of a bank: a buffer of 1.5 ohm shared by 64 columns whose
+* kicks coincide looks like 100 ohm to one column.
+Vrefh vrefh_src 0 1.0
+Vrefl vrefl_src 0 0.4
+Rrefh vrefh_src vrefh 100
+Rrefl vrefl_src vrefl 100
 
 * input through 500 ohm; each level arrives in c7 ahead of its conversion
 Vsrc src 0 PWL(
@@ -92,8 +98,8 @@ XDUT vdda 0 vrefh vrefl vin ph_track ph_rst ph_hold ph_sel ph_trk ph_intg ph_lat
 .meas tran ramp_code_17 find v(code) at={t0+19*frame+4*tclk}
 
 * analog supply and ladder over 18 whole conversions
-.meas tran supply_w avg par('-(vdd*i(Vdda) + 1.0*i(Vrefh) + 0.4*i(Vrefl))') from={t0+frame} to={t0+19*frame}
+.meas tran supply_w avg par('-(vdd*i(Vdda) + v(vrefh)*i(Vrefh) + v(vrefl)*i(Vrefl))') from={t0+frame} to={t0+19*frame}
 .meas tran power_uw param='supply_w*1e6'
 
-.save v(code) i(Vdda) i(Vrefh) i(Vrefl)
+.save v(code) v(vrefh) v(vrefl) i(Vdda) i(Vrefh) i(Vrefl)
 .end

@@ -29,8 +29,7 @@ module rubato_ctrl (
     logic [2:0] cycle;
     logic [2:0] next_cycle;
     logic       running;
-    logic       reset_c01;
-    logic       hold_c23;
+    logic       hold_c123;
     logic       trk_late;
     logic       mid_c3;
     logic       g0;
@@ -53,16 +52,16 @@ module rubato_ctrl (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             ph_track   <= 1'b1;
-            reset_c01  <= 1'b0;
-            hold_c23   <= 1'b0;
+            ph_rst     <= 1'b0;
+            hold_c123  <= 1'b0;
             ph_sel     <= 1'b0;
             trk_late   <= 1'b0;
             ph_intg    <= 1'b0;
             ph_lat     <= 1'b0;
         end else begin
             ph_track   <= (next_cycle == 3'd7) || (next_cycle <= 3'd2);
-            reset_c01  <= (next_cycle <= 3'd1);
-            hold_c23   <= (next_cycle == 3'd2) || (next_cycle == 3'd3);
+            ph_rst     <= (next_cycle == 3'd0);
+            hold_c123  <= (next_cycle >= 3'd1) && (next_cycle <= 3'd3);
             ph_sel     <= (next_cycle >= 3'd3) && (next_cycle <= 3'd6);
             trk_late   <= (next_cycle == 3'd4);
             ph_intg    <= (next_cycle == 3'd5) || (next_cycle == 3'd6);
@@ -80,11 +79,9 @@ module rubato_ctrl (
             mid_c3 <= (cycle == 3'd3);
     end
 
-    // Reset holds through c1, so the units integrate on their taps for one
-    // cycle against two before the decision. With equal intervals the channel
-    // read the codes near both ends of the range one code low at tt.
-    assign ph_rst  = reset_c01;
-    assign ph_hold = hold_c23 & ~mid_c3;
+    // The units integrate on their taps in c1 and c2 and on the held input in
+    // c3 and c4, so the two intervals are equal.
+    assign ph_hold = hold_c123 & ~mid_c3;
     assign ph_trk  = trk_late | mid_c3;
 
     // Gray to binary

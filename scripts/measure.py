@@ -67,6 +67,18 @@ def linearity(levels, resolution):
     return dnl, inl, missing
 
 
+def window_edges(levels, half_window, resolution):
+    """Transitions (1..15) whose level lies within one resolution of the edge of
+    its bisection window, tap k plus or minus half_window. Such a level is a bound,
+    not a measurement."""
+    edges = []
+    for index, level in enumerate(levels, start=1):
+        tap = FIRST_LEVEL + index * LSB
+        if abs(level - tap) > half_window - resolution:
+            edges.append(index)
+    return edges
+
+
 def worst(values):
     """The value of largest magnitude, with its sign."""
     return max(values, key=abs)
@@ -79,12 +91,27 @@ def main_ramp(path):
     print(f"code_errors = {code_errors(read, expected)}")
 
 
+STARTUP_CODES = [2, 13, 5, 10, 0, 15]
+
+
+def main_startup(path):
+    text = open(path).read()
+    read = numbered(read_values(text, "startup_code_"), "startup_code_", 0, len(STARTUP_CODES) - 1)
+    print(f"code_errors = {code_errors(read, STARTUP_CODES)}")
+
+
 def main_linearity(path):
     text = open(path).read()
     levels = numbered(read_values(text, "transition_"), "transition_", 1, CODES - 1)
     resolution = read_values(text, "bisection_resolution").get("bisection_resolution")
     if resolution is None:
         raise MeasureError("the bench printed no bisection_resolution")
+    half_window = read_values(text, "bisection_half_window").get("bisection_half_window")
+    if half_window is None:
+        raise MeasureError("the bench printed no bisection_half_window")
+    edges = window_edges(levels, half_window, resolution)
+    if edges:
+        raise MeasureError(f"transitions {edges} lie on the edge of the bisection window")
     dnl, inl, missing = linearity(levels, resolution)
     print(f"dnl_max_lsb = {abs(worst(dnl)):.4f}")
     print(f"inl_max_lsb = {abs(worst(inl)):.4f}")
@@ -95,7 +122,7 @@ def main_linearity(path):
 
 if __name__ == "__main__":
     try:
-        {"ramp": main_ramp, "linearity": main_linearity}[sys.argv[1]](sys.argv[2])
+        {"ramp": main_ramp, "startup": main_startup, "linearity": main_linearity}[sys.argv[1]](sys.argv[2])
     except (MeasureError, OSError, KeyError, IndexError) as error:
         print(f"measure: {error}", file=sys.stderr)
         sys.exit(1)

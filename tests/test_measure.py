@@ -110,3 +110,10 @@ def test_ramp_script_counts_one_wrong_code():
     done = run("ramp", CASES / "ramp_one_wrong.log")
     assert done.returncode == 0, done.stderr
     assert done.stdout.strip() == "code_errors = 1"
+
+
+def test_startup_script_counts_the_first_conversion():
+    done = run("startup", CASES / "startup_first_wrong.log")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "code_errors = 1"
+    assert run("startup", CASES / "ramp_one_wrong.log").returncode != 0
