@@ -67,30 +67,31 @@ c4, so Δt1 = Δt2 = 10 ns and the decision is at the start of c5.
 |---|---|---|
 | ph_track | c7 to c2 | track-and-hold follows vin; it opens before ph_sel rises |
 | ph_rst | c0 | unit sources to vssa; the lines are released |
-| ph_hold | c1 to the middle of c3 | lines clamped at their decision level |
+| ph_hold | first half of c1, first half of c3 | lines tied to vdda, open from their cascodes |
 | ph_sel | c3 to c6 | gates move from taps to the held input |
 | ph_trk | middle of c3 to c4 | swap straight, comparator storage devices track |
 | ph_intg | c5 to c6 | swap crossed, regeneration |
 | ph_lat | c7 | latch strobe; the code is registered at the end of c7 |
 
-### 2. Lines at their decision level in both intervals
+### 2. The same drain history in both intervals
 
-The first channel tied each line to vdda from c2 to the middle of c3 and let it
-fall to its cascode node afterwards, so a unit integrated its tap with its drain
-at vdda and the input with its drain about 0.27 V lower. This drain step moved
-tap 15 by 14 mV at tt and 24 mV at fast_hot. Now each line is connected to its
-own cascode node at all times, and the hold is a clamp, not a switch to vdda.
-The clamp is an nMOS follower from vdda onto the line, enabled by a pMOS switch
-in its drain while ph_hold is asserted. Its gate sits at vclamp, which the bias
-block sets from a replica so that the follower holds the line within about
-20 mV of the level that the cascode gives it at the decision. The follower
-supplies the large currents of the first nanoseconds of each interval (the
-reset discharge of the sources in c1 and the gate step at c3, tens of fC a
-unit) and carries almost nothing once the line is at its level. After the hold
-releases, the folded cascode keeps the line where the clamp left it.
+The first channel tied each line to vdda from the start of its one-cycle first
+interval to the middle of c3, so a unit integrated its tap with its drain at
+vdda and the input with its drain at the cascode node for most of the interval.
+This drain step moved tap 15 by 14 mV at tt and 24 mV at fast_hot.
 
-During reset (c0) the units discharge their lines, as in the first channel; the
-clamp recharges them in the first few hundred ps of c1.
+A clamp that holds the lines at the cascode's level cannot be built from an
+nMOS follower: with its gate at vdda it leaves the line 0.1 to 0.2 V below that
+level (review R4-1), and a buffered replica has to deliver about 1 pC a
+conversion in well under a nanosecond. Instead the lines are tied to vdda for
+the first half of each interval (ph_hold in the first half of c1 and of c3) and
+sit on their own cascode nodes for the rest. The gate is constant within each
+interval, so the unit integrates exp(Vg/(n Vt)) weighted by the same drain
+history in both intervals, and the drain dependence cancels like the threshold
+does. The reset discharge of the sources (c1) and the charge of the gate step
+(c3) still come from vdda. A pMOS series switch opens each line from its
+cascode node while the line is held, so the hold current never reaches the
+comparator.
 
 ### 3. Reset memory
 
@@ -101,15 +102,17 @@ allow, and its size is chosen by measurement of the unit offset spread (below)
 and of the tap kick, which grows with the gate area. The unit capacitor stays at
 50 fF unless the comparator needs more signal (change 5).
 
-### 4. Half unit against a full unit
+### 4. Unit systematics at every crossing
 
 A saturated unit's current grows 4 to 5% with the size of its gate step, while
-ideal sigmoids give 0.1%. The half units stepped 0.6 V (tap 0 to vrefh). The
-saturated full units next to a crossing step 4 to 12 LSB (0.15 to 0.45 V). The
-half unit's gate now steps by 0.3 V, the middle of that span, between two
-stiff levels, and the unit bench reads the ratio of twice a half unit to a full
-unit for the steps the array uses at its crossings (4, 8 and 12 LSB). The step
-dependence itself is measured and, where its cause is in the unit, reduced.
+ideal sigmoids give 0.1%, and a unit whose gate does not move (the unit that
+sets each crossing) carries about 7% less than half of a saturated unit at tt
+(review R4-2). These errors differ from circuit to circuit and give up to
+0.4 LSB of DNL at nominal devices. The array is therefore judged as a whole: a
+bench sweeps the held input over the range with ideal lines and finds each of
+the 15 crossings from the line currents at the decision. The M1 size, the half
+unit's gate levels and, if needed, edge units are chosen so that the crossings
+sit within 0.1 LSB of a straight line at every corner.
 
 ### 5. Swap mux on small nodes
 
