@@ -44,7 +44,7 @@ unit-tests:
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

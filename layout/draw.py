@@ -59,7 +59,6 @@ class Drawing:
             self.variants[key] = self.layout.create_cell(kind, 'SG13_dev', dict(size))
         cell = self.variants[key]
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-        return cell.dbbox()
 
     def via_stack(self, x, y, low, high):
         for level in range(low, high):
@@ -72,8 +71,8 @@ class Drawing:
             else:
                 self.box('Metal5', x - 0.31, y - 0.31, x + 0.31, y + 0.31)
 
-    def vertical(self, x, y1, y2, layer='Metal3'):
-        self.box(layer, x - 0.1, min(y1, y2) - 0.3, x + 0.1, max(y1, y2) + 0.3)
+    def vertical(self, x, y1, y2):
+        self.box('Metal3', x - 0.1, min(y1, y2) - 0.3, x + 0.1, max(y1, y2) + 0.3)
 
     def cap_contact(self, x, y):
         # Top plate down to Metal3 on an island of Metal5 beside the plate,
@@ -108,16 +107,25 @@ def active_width(size):
 
 # Array floorplan. Every device sits in one row between a vssa rail (Metal1,
 # below) and a vdda rail (Metal1, above). Each terminal rises on its own
-# Metal3 track to a Metal2 bus, and the MIM plates lie over the buses.
+# Metal3 track to a Metal2 bus. The MIM plates lie just above the devices,
+# over the first buses, which keeps the source node short.
 PITCH = 0.6
 RAIL_VSSA = (-1.7, -1.0)
-RAIL_VDDA = (2.2, 2.8)
+TALLEST = max(microns(size['w']) for size in (M1_SIZE, M4_SIZE, M2N_SIZE, M2P_SIZE, M3N_SIZE, M3P_SIZE))
+RAIL_VDDA = (TALLEST + 0.7, TALLEST + 1.3)
 BUS_Y0 = 3.8
-BUSES = (['rst', 'tap_n', 'tap_p', 'in_n', 'in_p', 'local', 'hold']
+BUSES = (['local', 'rst', 'tap_n', 'tap_p', 'in_n', 'in_p', 'hold']
          + ['t%d' % k for k in range(17)]
-         + ['g3p', 'g3m', 'g2p', 'g2m', 'g1p', 'g1m', 'hap', 'ham', 'hbp', 'hbm'])
-BUS_Y = {name: BUS_Y0 + PITCH * k for k, name in enumerate(BUSES)}
-PLATE_Y = 18.6
+         + ['g3p', 'g3m', 'g2p', 'g2m', 'g1p', 'g1m', 'hap', 'ham', 'hbp', 'hbm', 'guard'])
+# The phases, hold and lines switch along the whole row, so they get a wider
+# pitch against the coupling to their neighbours. The taps stay close.
+WIDE = ['rst', 'tap_n', 'tap_p', 'in_n', 'in_p', 'hold',
+        'g3p', 'g3m', 'g2p', 'g2m', 'g1p', 'g1m', 'hap', 'ham', 'hbp', 'hbm', 'guard']
+WIDE_PITCH = 1.5
+BUS_Y = {BUSES[0]: BUS_Y0}
+for below, name in zip(BUSES, BUSES[1:]):
+    BUS_Y[name] = BUS_Y[below] + (WIDE_PITCH if WIDE.count(below) + WIDE.count(name) else PITCH)
+PLATE_Y = 3.0
 PLATE_H = microns(C1_SIZE['l']) + 1.2
 ISLAND_Y = PLATE_Y - 0.7
 STUB_Y = 0.15
@@ -132,7 +140,7 @@ class Array(Drawing):
     def __init__(self):
         super().__init__('rubato_array')
         self.taps = {name: [] for name in BUSES}
-        self.rail_taps = []
+        self.ties = []
 
     def mos(self, kind, size, x, mirror, origin, width):
         # Place a device by its left edge in slice coordinates, mirrored about
@@ -191,7 +199,7 @@ class Array(Drawing):
         self.via_stack(vssa_track, RAIL_VSSA[0] + 0.35, 1, 3)
         self.vertical(vssa_track, RAIL_VSSA[0] + 0.35, PLATE_Y + 0.3)
         self.via_stack(vssa_track, PLATE_Y + 0.3, 3, 5)
-        self.rail_taps.append(vssa_track)
+        self.ties.append(vssa_track)
 
         if dummy:
             # End dummy: every terminal on vssa, so LVS drops it.
@@ -206,9 +214,8 @@ class Array(Drawing):
 
     def gate_path(self, origin, tap, level):
         x = 0.6
-        width = active_width(M3N_SIZE)
         m3n, in_n = self.mos('nmos', M3N_SIZE, x, False, origin, 0)
-        x += width + 0.7
+        x += active_width(M3N_SIZE) + 0.7
         m2n, tap_n = self.mos('nmos', M2N_SIZE, x, False, origin, 0)
         x += active_width(M2N_SIZE) + 0.7
         nwell_left = origin + x - 0.31
@@ -298,14 +305,20 @@ def draw_array(path):
     # rails, substrate ties, buses, plate strip
     array.box('Metal1', -0.5, RAIL_VSSA[0], width + 0.5, RAIL_VSSA[1])
     array.box('Metal1', -0.5, RAIL_VDDA[0], width + 0.5, RAIL_VDDA[1])
-    for x in array.rail_taps:
+    for x in array.ties:
         array.device('ptap1', dict(w='0.78u', l='0.78u'), x + 0.4, RAIL_VSSA[0] - 0.04)
     for name in BUSES:
         if name == 'local':
             continue
         y = BUS_Y[name]
         array.box('Metal2', -0.5, y - 0.15, width + 0.5, y + 0.15)
-        array.label('Metal2', name, -0.3, y)
+        if name != 'guard':
+            array.label('Metal2', name, -0.3, y)
+
+    # The top line would otherwise miss the neighbour that its partner has.
+    array.via_stack(width + 0.2, sum(RAIL_VSSA) / 2, 1, 3)
+    array.vertical(width + 0.2, sum(RAIL_VSSA) / 2, BUS_Y['guard'])
+    array.box('Via2', width + 0.105, BUS_Y['guard'] - 0.095, width + 0.295, BUS_Y['guard'] + 0.095)
     array.box('Metal5', -0.5, PLATE_Y, width + 0.5, PLATE_Y + PLATE_H)
     array.label('Metal1', 'vssa', -0.3, sum(RAIL_VSSA) / 2)
     array.label('Metal1', 'vdda', -0.3, sum(RAIL_VDDA) / 2)
@@ -341,7 +354,7 @@ def draw_ladder(path):
     for column in range(18):
         ladder.device('ptap1', dict(w='0.78u', l='0.78u'), left + pitch * column + 0.11, rail[0] - 0.04)
 
-    # tap capacitors, 5 columns by 3 rows over the tap buses
+    # tap capacitors, 5 columns by 3 rows above the tap buses
     mim = microns(TAP_CAP_SIZE['w'])
     column_pitch = 28.0
     row_pitch = mim + 1.2 + 2.4
