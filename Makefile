@@ -7,9 +7,17 @@ IVERILOG ?= iverilog
 
 RTL_BUILD := build/rtl
 
-.PHONY: all rtl layout ramp linearity bench unit-tests signoff test clean
+.PHONY: all setup rtl layout ramp linearity bench crossings unit-tests signoff test clean
 
-all: rtl
+all: rtl layout
+
+# packages and tools, checked once on a fresh machine
+setup: build/setup.stamp
+
+build/setup.stamp: .ci/install
+	bash .ci/install
+	mkdir -p build
+	touch $@
 
 # control block and the linearity bench logic, compiled for ngspice's d_cosim
 rtl: $(RTL_BUILD)/rubato_ctrl.vvp $(RTL_BUILD)/linearity_logic.vvp
@@ -31,20 +39,29 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py -rd output=build/layout
 
 # one bench at one corner, for example: make bench BENCH=unit CORNER=slow_cold
-bench: rtl
+bench: setup rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-ramp: rtl
+ramp: setup rtl layout
 	signoff sim $(CONFIG) ramp --corner $(CORNER) --samples 0
 
-linearity: rtl
+linearity: setup rtl layout
 	signoff sim $(CONFIG) linearity --corner $(CORNER) --samples 0
 
-unit-tests:
+# each block's shortest bench at the crossings of the specification's ranges,
+# outside CI; the results are recorded in doc/crossings.md
+CROSSING_CORNERS := ss_cold_high ff_hot_low ss_cold_passives_fast ff_hot_passives_slow
+CROSSING_BENCHES := array taps boot comparator drivers ramp
+crossings: setup rtl layout
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  signoff sim crossings/rubato_crossings.toml $$bench --corner $$corner --samples 0; \
+	done; done
+
+unit-tests: setup
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: rtl layout
+signoff: setup rtl layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
