@@ -25,8 +25,8 @@ HALF_TAP = 't0'
 HALF_INPUT = 't16'
 
 # ladder
-SEGMENT_SIZE = dict(w='1u', l='7u', b='0')
-TAP_CAP_SIZE = dict(w='25.8u', l='25.8u')
+SEGMENT_SIZE = dict(w='1u', l='1.4u', b='0')
+TAP_CAP_SIZE = dict(w='12.9u', l='12.9u')
 
 LAYERS = {
     'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'NWell': (31, 0),
@@ -356,7 +356,9 @@ def draw_ladder(path):
 
     # tap capacitors, 5 columns by 3 rows above the tap buses
     mim = microns(TAP_CAP_SIZE['w'])
-    column_pitch = 28.0
+    # Caps on a 16 um pitch put every contact island on an odd um and every
+    # segment strap on an even one, so no island riser meets a strap riser.
+    column_pitch = 16.0
     row_pitch = mim + 1.2 + 2.4
     plate_y0 = 19.0
     bus_y0 = 9.0
