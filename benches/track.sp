@@ -3,6 +3,7 @@ track-and-hold with the sigma array as its load
 .include ../ip/track.sp
 .include ../ip/ladder.sp
 .include ../ip/sigma_array.sp
+.include ../ip/drivers.sp
 
 .param vline={vdd-0.25}
 .param pi=3.14159265358979 fin=12.28meg topen=15.025n
@@ -12,28 +13,31 @@ Vdda vdda 0 {vdd}
 Vrefh vrefh 0 1.0
 Vrefl vrefl 0 0.4
 
-* input: one sine whose phase steps while the switch is open (c5 of every frame), so that
-* the eight sampled frames land at eight points spread over one period
-.param th0={pi+0.2+7*pi/4}
-.param th1={0.2} th2={0.2+pi/4} th3={0.2+2*pi/4} th4={0.2+3*pi/4}
-.param th5={0.2+4*pi/4} th6={0.2+5*pi/4} th7={0.2+6*pi/4} th8={0.2+7*pi/4}
-.param ph0={th0-2*pi*fin*topen} ph1={th1-2*pi*fin*(40n+topen)} ph2={th2-2*pi*fin*(80n+topen)}
-.param ph3={th3-2*pi*fin*(120n+topen)} ph4={th4-2*pi*fin*(160n+topen)} ph5={th5-2*pi*fin*(200n+topen)}
-.param ph6={th6-2*pi*fin*(240n+topen)} ph7={th7-2*pi*fin*(280n+topen)} ph8={th8-2*pi*fin*(320n+topen)}
-Vphase phase 0 PWL(0 {ph0} 27n {ph0} 28n {ph1} 67n {ph1} 68n {ph2} 107n {ph2} 108n {ph3}
+* Input: one sine whose phase steps while the switch is open (c5 of every frame), so
+* that the eight sampled frames land at eight points spread over one period. The
+* switch opens near the start of c3 and the fit takes out the drivers' delay. Frame 1
+* is the first track after power-up and is not sampled.
+.param th1={pi+0.2+7*pi/4}
+.param th2={0.2} th3={0.2+pi/4} th4={0.2+2*pi/4} th5={0.2+3*pi/4}
+.param th6={0.2+4*pi/4} th7={0.2+5*pi/4} th8={0.2+6*pi/4} th9={0.2+7*pi/4}
+.param ph1={th1-2*pi*fin*(40n+topen)} ph2={th2-2*pi*fin*(80n+topen)} ph3={th3-2*pi*fin*(120n+topen)}
+.param ph4={th4-2*pi*fin*(160n+topen)} ph5={th5-2*pi*fin*(200n+topen)} ph6={th6-2*pi*fin*(240n+topen)}
+.param ph7={th7-2*pi*fin*(280n+topen)} ph8={th8-2*pi*fin*(320n+topen)} ph9={th9-2*pi*fin*(360n+topen)}
+Vphase phase 0 PWL(0 {ph1} 67n {ph1} 68n {ph2} 107n {ph2} 108n {ph3}
 + 147n {ph3} 148n {ph4} 187n {ph4} 188n {ph5} 227n {ph5} 228n {ph6} 267n {ph6} 268n {ph7}
-+ 307n {ph7} 308n {ph8})
++ 307n {ph7} 308n {ph8} 347n {ph8} 348n {ph9})
 Bsig sig 0 V=0.7+0.3*sin({2*pi*fin}*time+v(phase))
 Rsrc sig vin 500
 
-* phases, 40 ns frames from c0, 50 ps edges, tap and input switches on one edge
-Vtrkn trk_n 0 PULSE({vdd} 0 15n 50p 50p 20.05n 40n)
-Vtrkp trk_p 0 PULSE(0 {vdd} 15n 50p 50p 20.05n 40n)
-Vrst rst 0 PULSE(0 {vdd} 0 50p 50p 7.45n 40n)
-Vtapn tap_n 0 PULSE({vdd} 0 15.1n 50p 50p 19.95n 40n)
-Vtapp tap_p 0 PULSE(0 {vdd} 15.1n 50p 50p 19.95n 40n)
-Vinn in_n 0 PULSE(0 {vdd} 15.1n 50p 50p 19.85n 40n)
-Vinp in_p 0 PULSE({vdd} 0 15.1n 50p 50p 19.85n 40n)
+* phases from the control block and the drivers; conversion n starts at (n+1)*frame
+.param tclk=5n frame={8*tclk}
+.param reset_release={frame-tclk/4}
+.include phases.inc
+Vg3 g3 0 0
+Vg2 g2 0 0
+Vg1 g1 0 0
+Vha ha 0 0
+Vhb hb 0 0
 
 * lines held by ideal sources
 Vg3p g3p 0 {vline}
@@ -52,22 +56,27 @@ XLAD vrefh vrefl 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 rubato_lad
 XARR vdda 0 vrefl t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vrefh
 + hold rst tap_n tap_p in_n in_p g3p g3m g2p g2m g1p g1m hap ham hbp hbm rubato_array
 
+* The operating point does not converge with the control block in the deck, so the
+* run starts from rest with the taps set. The bootstrap capacitor is first charged
+* in the hold after frame 1, which is why frame 1 is not sampled.
+.ic v(t1)=0.4375 v(t2)=0.4750 v(t3)=0.5125 v(t4)=0.5500 v(t5)=0.5875 v(t6)=0.6250 v(t7)=0.6625 v(t8)=0.7000 v(t9)=0.7375 v(t10)=0.7750 v(t11)=0.8125 v(t12)=0.8500 v(t13)=0.8875 v(t14)=0.9250 v(t15)=0.9625
+
 .control
 set num_threads=1
 save v(hold)
-tran 10p 346n
+tran 10p 386n 0 50p uic
 
-* held value at the end of c4, frames 1 to 8
-meas tran held1 find v(hold) at=65n
-meas tran held2 find v(hold) at=105n
-meas tran held3 find v(hold) at=145n
-meas tran held4 find v(hold) at=185n
-meas tran held5 find v(hold) at=225n
-meas tran held6 find v(hold) at=265n
-meas tran held7 find v(hold) at=305n
-meas tran held8 find v(hold) at=345n
+* held value at the end of c4, frames 2 to 9
+meas tran held1 find v(hold) at=105n
+meas tran held2 find v(hold) at=145n
+meas tran held3 find v(hold) at=185n
+meas tran held4 find v(hold) at=225n
+meas tran held5 find v(hold) at=265n
+meas tran held6 find v(hold) at=305n
+meas tran held7 find v(hold) at=345n
+meas tran held8 find v(hold) at=385n
 
-* ideal sample and slew at the opening of the switch, frames 1 to 8
+* ideal sample and slew at the opening of the switch, frames 2 to 9
 let theta = 0.2 + pi/4*vector(8)
 let ideal = 0.7 + 0.3*sin(theta)
 let slew = 0.3*2*pi*12.28e6*cos(theta)*1e-9

@@ -53,7 +53,8 @@ module rubato_ctrl (
     // phases loaded from the cycle about to start
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            ph_track   <= 1'b1;
+            // Hold in reset, so the bootstrap is charged before the first track.
+            ph_track   <= 1'b0;
             ph_rst     <= 1'b0;
             hold_c1    <= 1'b0;
             hold_c3    <= 1'b0;
