@@ -3,27 +3,53 @@ ladder taps under the kick of the sigma array
 .include ../ip/track.sp
 .include ../ip/ladder.sp
 .include ../ip/sigma_array.sp
+.include ../ip/drivers.sp
 
-.param vline={vdd-0.25}
+.param tclk=5n
+.param frame={8*tclk}
+.param edge=50p
+.param t0={frame}
+.param reset_release={t0-tclk/4}
+.param vline={vdd-0.27}
 
 * supplies and references
 Vdda vdda 0 {vdd}
 Vrefh vrefh 0 1.0
 Vrefl vrefl 0 0.4
 
-* input: 0.4 V held in frames 0 to 3, 1.0 V from frame 4 on
-Vsig sig 0 PWL(0 0.4 147n 0.4 148n 1.0)
+* input: 0.4 V in conversions 0 to 3, 1.0 V from conversion 4 on
+Vsig sig 0 PWL(0 0.4 {t0+4*frame-tclk} 0.4 {t0+4*frame-tclk+edge} 1.0)
 Rsrc sig vin 500
 Rsrci sig vini 500
 
-* phases, 40 ns frames from c0, 50 ps edges, tap and input switches on one edge
-Vtrkn trk_n 0 PULSE({vdd} 0 15n 50p 50p 20.05n 40n)
-Vtrkp trk_p 0 PULSE(0 {vdd} 15n 50p 50p 20.05n 40n)
-Vrst rst 0 PULSE(0 {vdd} 0 50p 50p 7.45n 40n)
-Vtapn tap_n 0 PULSE({vdd} 0 15.1n 50p 50p 19.95n 40n)
-Vtapp tap_p 0 PULSE(0 {vdd} 15.1n 50p 50p 19.95n 40n)
-Vinn in_n 0 PULSE(0 {vdd} 15.1n 50p 50p 19.85n 40n)
-Vinp in_p 0 PULSE({vdd} 0 15.1n 50p 50p 19.85n 40n)
+* phases from the control block and the drivers
+.include ctrl.inc
+Vg3 g3 0 0
+Vg2 g2 0 0
+Vg1 g1 0 0
+Vha ha 0 0
+Vhb hb 0 0
+* The drivers carry two arrays and two track switches here, one more of each
+* than in the channel, so their edges are slower.
+XDRV vdda 0 ph_track ph_rst ph_hold ph_sel ph_trk ph_intg ph_lat
++ trk_n trk_p rst tap_n tap_p in_n in_p hold_p ser_p str_p crs_p str_n crs_n dio dio_b eq lat lat_b
++ rubato_drivers
+
+* loads of the five input stages, comparators and latches
+Chold_p hold_p 0 25f
+Cser_p ser_p 0 25f
+Cstr_p str_p 0 10f
+Ccrs_p crs_p 0 10f
+Cstr_n str_n 0 10f
+Ccrs_n crs_n 0 10f
+Cdio dio 0 10f
+Cdio_b dio_b 0 10f
+Ceq eq 0 10f
+Clat lat 0 20f
+Clat_b lat_b 0 20f
+
+* lines at vdda while hold_p is low, at vline once released
+Bline line 0 V='vline + (vdd - vline)*max(0, min(1, 1 - v(hold_p)/vdd))'
 
 * array on the ladder
 * Units 7 and 9 share a line with units 15 and 1. They see ideal taps here, and their
@@ -37,16 +63,16 @@ Vx9 tx9 0 0.7375
 F7 0 t7 Vx7 1
 F9 0 t9 Vx9 1
 
-Vg3p g3p 0 {vline}
-Vg3m g3m 0 {vline}
-Vg2p g2p 0 {vline}
-Vg2m g2m 0 {vline}
-Vg1p g1p 0 {vline}
-Vg1m g1m 0 {vline}
-Vhap hap 0 {vline}
-Vham ham 0 {vline}
-Vhbp hbp 0 {vline}
-Vhbm hbm 0 {vline}
+Vg3p g3p line 0
+Vg3m g3m line 0
+Vg2p g2p line 0
+Vg2m g2m line 0
+Vg1p g1p line 0
+Vg1m g1m line 0
+Vhap hap line 0
+Vham ham line 0
+Vhbp hbp line 0
+Vhbm hbm line 0
 
 * reference array on ideal taps
 XTHI vdda 0 vini holdi trk_n trk_p rubato_track
@@ -68,53 +94,59 @@ Vti13 ti13 0 0.8875
 Vti14 ti14 0 0.925
 Vti15 ti15 0 0.9625
 
-Vgi3p gi3p 0 {vline}
-Vgi3m gi3m 0 {vline}
-Vgi2p gi2p 0 {vline}
-Vgi2m gi2m 0 {vline}
-Vgi1p gi1p 0 {vline}
-Vgi1m gi1m 0 {vline}
-Vgiap giap 0 {vline}
-Vgiam giam 0 {vline}
-Vgibp gibp 0 {vline}
-Vgibm gibm 0 {vline}
+Vgi3p gi3p line 0
+Vgi3m gi3m line 0
+Vgi2p gi2p line 0
+Vgi2m gi2m line 0
+Vgi1p gi1p line 0
+Vgi1m gi1m line 0
+Vgiap giap line 0
+Vgiam giam line 0
+Vgibp gibp line 0
+Vgibm gibm line 0
 
 * units 1 and 15 alone on ideal taps, for their own current
 XU1 gu1 ti1 holdi rst tap_n tap_p in_n in_p vdda 0 rubato_sigma_full
 XU15 gu15 ti15 holdi rst tap_n tap_p in_n in_p vdda 0 rubato_sigma_full
-Vgu1 gu1 0 {vline}
-Vgu15 gu15 0 {vline}
+Vgu1 gu1 line 0
+Vgu15 gu15 line 0
+
+.param tend={t0+8*frame+3*tclk}
+.param tlo={t0+4*frame+3*tclk-50p} thi={t0+8*frame+3*tclk-50p}
+.param tlo_start={t0+4*frame+tclk} thi_start={t0+8*frame+tclk}
+.csparam tlo={tlo} thi={thi} tlo_start={tlo_start} thi_start={thi_start}
+.tran 10p {tend} 0 100p
 
 .control
 set num_threads=1
 save v(t1) v(t8) v(t15) i(Vg3p) i(Vhap) i(Vhbm) i(Vgi3p) i(Vgiap) i(Vgibm) i(Vgu1) i(Vgu15)
-tran 10p 335.5n
+run
 
-* end of Δt1 in frame 4 (after 0.4 V) and frame 8 (after 1.0 V)
-meas tran g3p_lo find i(Vg3p) at=174.95n
-meas tran hap_lo find i(Vhap) at=174.95n
-meas tran hbm_lo find i(Vhbm) at=174.95n
-meas tran gi3p_lo find i(Vgi3p) at=174.95n
-meas tran giap_lo find i(Vgiap) at=174.95n
-meas tran gibm_lo find i(Vgibm) at=174.95n
-meas tran gu1_lo find i(Vgu1) at=174.95n
-meas tran gu15_lo find i(Vgu15) at=174.95n
-meas tran g3p_hi find i(Vg3p) at=334.95n
-meas tran hap_hi find i(Vhap) at=334.95n
-meas tran hbm_hi find i(Vhbm) at=334.95n
-meas tran gi3p_hi find i(Vgi3p) at=334.95n
-meas tran giap_hi find i(Vgiap) at=334.95n
-meas tran gibm_hi find i(Vgibm) at=334.95n
-meas tran gu1_hi find i(Vgu1) at=334.95n
-meas tran gu15_hi find i(Vgu15) at=334.95n
+* end of the first interval in conversion 4 (after 0.4 V) and conversion 8 (after 1.0 V)
+meas tran g3p_lo find i(Vg3p) at=$&tlo
+meas tran hap_lo find i(Vhap) at=$&tlo
+meas tran hbm_lo find i(Vhbm) at=$&tlo
+meas tran gi3p_lo find i(Vgi3p) at=$&tlo
+meas tran giap_lo find i(Vgiap) at=$&tlo
+meas tran gibm_lo find i(Vgibm) at=$&tlo
+meas tran gu1_lo find i(Vgu1) at=$&tlo
+meas tran gu15_lo find i(Vgu15) at=$&tlo
+meas tran g3p_hi find i(Vg3p) at=$&thi
+meas tran hap_hi find i(Vhap) at=$&thi
+meas tran hbm_hi find i(Vhbm) at=$&thi
+meas tran gi3p_hi find i(Vgi3p) at=$&thi
+meas tran giap_hi find i(Vgiap) at=$&thi
+meas tran gibm_hi find i(Vgibm) at=$&thi
+meas tran gu1_hi find i(Vgu1) at=$&thi
+meas tran gu15_hi find i(Vgu15) at=$&thi
 
-* tap voltage averaged over Δt1
-meas tran v01_lo avg v(t1) from=165n to=175n
-meas tran v08_lo avg v(t8) from=165n to=175n
-meas tran v15_lo avg v(t15) from=165n to=175n
-meas tran v01_hi avg v(t1) from=325n to=335n
-meas tran v08_hi avg v(t8) from=325n to=335n
-meas tran v15_hi avg v(t15) from=325n to=335n
+* tap voltage averaged over the first interval (c1 and c2), after reset
+meas tran v01_lo avg v(t1) from=$&tlo_start to=$&tlo
+meas tran v08_lo avg v(t8) from=$&tlo_start to=$&tlo
+meas tran v15_lo avg v(t15) from=$&tlo_start to=$&tlo
+meas tran v01_hi avg v(t1) from=$&thi_start to=$&thi
+meas tran v08_hi avg v(t8) from=$&thi_start to=$&thi
+meas tran v15_hi avg v(t15) from=$&thi_start to=$&thi
 
 * unit currents. Unit 1 shares its line with unit 9 and unit 15 with unit 7 and a half
 * unit. Those sit on ideal taps in both arrays, so the difference of the lines is the

@@ -1,16 +1,15 @@
 RUBATO unit bench: sigma units against ideal gate steps
-* Units carry their current at the decision (end of c4) with the real tap and
-* input switches; bench-side reference units take ideal gate steps at the same
-* instant. Frames: 0.775 V twice (s8 a 2-LSB step), 0.925 V (s4 a 10-LSB step),
-* 1.0 V (s2 and s10 saturated, half against full).
 
 .include ../ip/sigma_array.sp
+.include ../ip/track.sp
+.include ../ip/drivers.sp
 
 .param tclk=5n
 .param frame={8*tclk}
-.param edge=100p
-.param skew=0
-.param vline=0.95
+.param edge=50p
+.param t0={frame}
+.param reset_release={t0-tclk/4}
+.param vline={vdd-0.27}
 .param va=0.775 vb=0.925 vc=1.0
 
 * supplies and ideal taps
@@ -33,21 +32,38 @@ Vt14 t14 0 0.925
 Vt15 t15 0 0.9625
 Vt16 t16 0 1.0
 
-* held input: a 1 pF hold node that tracks through 500 ohm in c7..c2 and is
-* isolated while the units take it, as behind the track-and-hold
-Vsrc src 0 PWL(0 {va} {2*frame-tclk} {va} {2*frame-tclk+edge} {vb} {3*frame-tclk} {vb} {3*frame-tclk+edge} {vc})
-Vtrack track 0 PULSE({vdd} 0 {3*tclk-2*edge} {edge} {edge} {4*tclk} {frame})
-Strack src hold track 0 trackswitch
-.model trackswitch sw vt={vdd/2} vh=0 ron=500 roff=1e12
-XChold hold 0 cap_cmim w=25.8u l=25.8u
+* Input through 500 ohm, each level in c7 ahead of its conversion. Conversion
+* 1 steps s8 by 2 LSB, conversion 2 steps s4 by 10 LSB, and at 1.0 V in
+* conversion 3 s2, s8 and s10 are saturated and s12 has stepped 4 LSB.
+Vsrc src 0 PWL(0 {va} {t0+2*frame-tclk} {va} {t0+2*frame-tclk+edge} {vb}
++ {t0+3*frame-tclk} {vb} {t0+3*frame-tclk+edge} {vc})
+Rsrc src vin 500
 
-* phases with real edges; the tap switch opens on the same edge as the input
-* switch closes (skew > 0 opens it later)
-Vrst rst 0 PULSE(0 {vdd} 0 {edge} {edge} {1.5*tclk-edge} {frame})
-Vtapn tap_n 0 PULSE({vdd} 0 {3*tclk-edge+skew} {edge} {edge} {4*tclk-edge} {frame})
-Vtapp tap_p 0 PULSE(0 {vdd} {3*tclk-edge+skew} {edge} {edge} {4*tclk-edge} {frame})
-Vinn in_n 0 PULSE(0 {vdd} {3*tclk-edge} {edge} {edge} {4*tclk} {frame})
-Vinp in_p 0 PULSE({vdd} 0 {3*tclk-edge} {edge} {edge} {4*tclk} {frame})
+* phases from the control block and the drivers
+.include ctrl.inc
+Vg3 g3 0 0
+Vg2 g2 0 0
+Vg1 g1 0 0
+Vha ha 0 0
+Vhb hb 0 0
+XDRV vdda 0 ph_track ph_rst ph_hold ph_sel ph_trk ph_intg ph_lat
++ trk_n trk_p rst tap_n tap_p in_n in_p hold_p ser_p str_p crs_p str_n crs_n dio dio_b eq lat lat_b
++ rubato_drivers
+
+* loads of the five input stages, comparators and latches
+Chold_p hold_p 0 25f
+Cser_p ser_p 0 25f
+Cstr_p str_p 0 10f
+Ccrs_p crs_p 0 10f
+Cstr_n str_n 0 10f
+Ccrs_n crs_n 0 10f
+Cdio dio 0 10f
+Cdio_b dio_b 0 10f
+Ceq eq 0 10f
+Clat lat 0 20f
+Clat_b lat_b 0 20f
+
+XTH vdda 0 vin hold trk_n trk_p rubato_track
 
 * lines held and measured
 Vg3p vline_n g3p 0
@@ -60,13 +76,13 @@ Vhap vline_n hap 0
 Vham vline_n ham 0
 Vhbp vline_n hbp 0
 Vhbm vline_n hbm 0
-Vline vline_n 0 {vline}
+* lines at vdda while hold_p is low, at vline once released
+Bline vline_n 0 V='vline + (vdd - vline)*max(0, min(1, 1 - v(hold_p)/vdd))'
 
 XA vdda 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 hold rst tap_n tap_p in_n in_p
 + g3p g3m g2p g2m g1p g1m hap ham hbp hbm rubato_array
 
-* reference units with ideal gate steps at the middle of the input switch edge
-.param tstep={3*tclk-edge/2}
+* reference units with ideal gate steps when in_n crosses half the supply
 .subckt reference line gate rst vssa
 XM1A line gate source vssa sg13_lv_nmos w=0.5u l=0.25u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM1B line gate source vssa sg13_lv_nmos w=0.5u l=0.25u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -84,8 +100,7 @@ XCs source vssa cparasitic c=0.5f
 .ends reference_half
 
 * ideal gate steps, from the tap to whatever the input node holds
-.param fe=10p
-Bstep step 0 V='(time - floor(time/frame)*frame > tstep) && (time - floor(time/frame)*frame < 7*tclk)'
+Bstep step 0 V='max(0, min(1, 10*(v(in_n)/vdd - 0.45)))'
 Br8 gr8 0 V='0.7 + v(step)*(v(hold) - 0.7)'
 Br4 gr4 0 V='0.55 + v(step)*(v(hold) - 0.55)'
 Br2 gr2 0 V='0.475 + v(step)*(v(hold) - 0.475)'
@@ -102,10 +117,10 @@ XR2 r2 gr2 rst 0 reference
 XR10 r10 gr10 rst 0 reference
 XRH rh grh rst 0 reference_half
 
-.tran 10p {4*frame} 0 50p
+.tran 10p {t0+3*frame+6*tclk} 0 50p
 
-* decision instants, end of c4 in frames 1 to 3
-.param td1={frame+5*tclk} td2={2*frame+5*tclk} td3={3*frame+5*tclk}
+* decisions, end of c4 of conversions 1 to 3
+.param td1={t0+frame+5*tclk} td2={t0+2*frame+5*tclk} td3={t0+3*frame+5*tclk}
 .meas tran i_s8 find i(Vg3p) at={td1}
 .meas tran i_r8 find i(Vq8) at={td1}
 .meas tran i_h3 find i(Vg3m) at={td1}
@@ -123,6 +138,8 @@ XRH rh grh rst 0 reference_half
 .meas tran half_error_pct param='100*(i_h3/i_rh-1)'
 .meas tran tap2_error_pct param='100*(i_g1p/(i_r2+i_r10)-1)'
 .meas tran half_ratio_error_pct param='100*(2*i_half/i_full-1)'
+.meas tran i_s12_h find i(Vg2m) at={td3}
+.meas tran step4_to_8_pct param='100*((i_s12_h-i_half)/i_full-1)'
 
-.save i(Vg3p) i(Vg3m) i(Vg2p) i(Vg1p) i(Vq8) i(Vq4) i(Vq2) i(Vq10) i(Vqh)
+.save i(Vg3p) i(Vg3m) i(Vg2p) i(Vg2m) i(Vg1p) i(Vq8) i(Vq4) i(Vq2) i(Vq10) i(Vqh)
 .end

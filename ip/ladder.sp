@@ -45,21 +45,4 @@ XC13 t13 vssa cap_cmim w=12.9u l=12.9u $ 250 fF
 XC14 t14 vssa cap_cmim w=12.9u l=12.9u $ 250 fF
 XC15 t15 vssa cap_cmim w=12.9u l=12.9u $ 250 fF
 
-* tap wires to the array
-XCW1 t1 vssa cparasitic c=10f
-XCW2 t2 vssa cparasitic c=10f
-XCW3 t3 vssa cparasitic c=10f
-XCW4 t4 vssa cparasitic c=10f
-XCW5 t5 vssa cparasitic c=10f
-XCW6 t6 vssa cparasitic c=10f
-XCW7 t7 vssa cparasitic c=10f
-XCW8 t8 vssa cparasitic c=10f
-XCW9 t9 vssa cparasitic c=10f
-XCW10 t10 vssa cparasitic c=10f
-XCW11 t11 vssa cparasitic c=10f
-XCW12 t12 vssa cparasitic c=10f
-XCW13 t13 vssa cparasitic c=10f
-XCW14 t14 vssa cparasitic c=10f
-XCW15 t15 vssa cparasitic c=10f
-
 .ends rubato_ladder

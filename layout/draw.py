@@ -18,8 +18,8 @@ C1_SIZE = dict(w='4.04u', l='4.04u')
 # array gate path, one a unit
 M2N_SIZE = dict(w='0.3u', l='0.13u', ng='1')
 M2P_SIZE = dict(w='0.3u', l='0.13u', ng='1')
-M3N_SIZE = dict(w='1.5u', l='0.13u', ng='1')
-M3P_SIZE = dict(w='0.5u', l='0.13u', ng='1')
+M3N_SIZE = dict(w='1u', l='0.13u', ng='1')
+M3P_SIZE = dict(w='1u', l='0.13u', ng='1')
 # half units step from this tap to this level
 HALF_TAP = 't0'
 HALF_INPUT = 't16'
