@@ -30,9 +30,12 @@ $(RTL_BUILD)/linearity_logic.vvp: benches/linearity_logic.sv rtl/rubato_ctrl.sv
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -o $@ -s rubato_linearity_logic $^
 
-# sigma array and ladder GDS from the kit's PCells
+# sigma array and ladder GDS from the kit's PCells, and their schematics for
+# LVS without the estimated wire loads, which extraction replaces
 layout:
 	mkdir -p build/layout
+	sed '/cparasitic/d' ip/sigma_array.sp > build/layout/rubato_array.sp
+	sed '/cparasitic/d' ip/ladder.sp > build/layout/rubato_ladder.sp
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py -rd output=build/layout
 
 # one bench at one corner, for example: make bench BENCH=unit CORNER=slow_cold

@@ -88,19 +88,15 @@ Vg1 g1 0 0
 Vha ha 0 0
 Vhb hb 0 0
 XDRV vdda 0 ph_track ph_rst ph_hold ph_sel ph_trk ph_intg ph_lat
-+ trk_n trk_p rst tap_n tap_p in_n in_p hold_p ser_p str_p crs_p str_n crs_n dio dio_b eq lat lat_b
++ trk_n trk_p rst tap_n tap_p in_n in_p hold_p str_p crs_p dio dio_b lat lat_b
 + rubato_drivers
 
 * loads of the five input stages, comparators and latches
 Chold_p hold_p 0 25f
-Cser_p ser_p 0 25f
 Cstr_p str_p 0 10f
 Ccrs_p crs_p 0 10f
-Cstr_n str_n 0 10f
-Ccrs_n crs_n 0 10f
 Cdio dio 0 10f
 Cdio_b dio_b 0 10f
-Ceq eq 0 10f
 Clat lat 0 20f
 Clat_b lat_b 0 20f
 

@@ -5,7 +5,10 @@ The plan was reviewed before design work by reviewers who saw only the
 specification and the plan (ids O, L and B). A second set of cases came from a
 later reading of the same documents (R2). Once the timing and several blocks
 had changed, the changed plan was reviewed again by a reviewer who saw only
-the specification and that plan (R3). The table keeps every finding with its
+the specification and that plan (R3). The plan of the rebuilt channel
+(``doc/architecture.md``) went to one more reviewer with only the specification
+(R4), who worked with hand calculation and scratch simulations of single
+devices and one unit slice; the plan was changed where the R4 rows say so. The table keeps every finding with its
 failing case, its severity, what was done and the bench or run that covers it. Figures are from
 schematic simulations at nominal devices and name their run; ``signoff sim
 signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
@@ -104,3 +107,43 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
      - minor
      - Open. Holding the lines at 0.93 V in a scratch copy of the channel moved the transitions by less than 0.1 LSB.
      - None yet.
+   * - R4-1
+     - An nMOS follower clamp with its gate at vdda leaves a line at 0.61 V at ss, -20 C, 1.08 V (0.82 V at tt) against a decision level of about vdda - 0.27 V, so the drain step returns with the opposite sign.
+     - serious
+     - The clamp was dropped before it was built. The lines are tied to vdda for the first half of each interval (ph_hold in the first half of c1 and of c3), so the drain history is the same in both intervals, and a series switch opens each line from its cascode meanwhile.
+     - ``array`` (crossings of the whole array with ideal lines that follow the hold) at the three corners.
+   * - R4-2
+     - The unit that sets a crossing does not step and carries about 7% less than half of a saturated unit at tt; 4-LSB and 8-LSB saturated units differ by 6 to 8%; up to 0.4 LSB of DNL at nominal devices.
+     - serious
+     - The array is sized against a bench that finds all 15 crossings (M1 size, half-unit levels, edge units).
+     - ``array``: row ``unit_offset_spread``, 0.1 LSB at every corner.
+   * - R4-3
+     - At the hold release a line with 2 to 2.5 saturated units draws 1.6 to 2 uA against I_B = 1 uA at 85 C, and the cascode cuts off.
+     - moderate
+     - I_B is sized against the peak line current after each release.
+     - ``comparator``: stored-current settling at every corner.
+   * - R4-4
+     - The cascode drains move at the crossing by the difference between the comparator sides; the storage pair and the cascodes give about 11 nA of offset sigma against 2 nA.
+     - moderate
+     - Each swapped node is sized against its charge; the storage pair is budgeted in ``doc/comparator_offset.md``.
+     - ``comparator`` over ten seeds at tt, row ``comparator_offset_sigma``.
+   * - R4-5
+     - The mux is neither straight nor crossed from c7 to the middle of c3, the comparator has no reset phase, and the latch strobe shares its edge with the gates stepping back to their taps.
+     - moderate
+     - The mux is straight whenever it is not crossed, and the comparator is equalized while the lines are held.
+     - ``comparator``, ``ramp``.
+   * - R4-6
+     - The specification's two edge units are missing; the missing tails move codes 1 to 3 and 13 to 15 by about 3.7 mV at 85 C.
+     - minor
+     - Kept as a departure unless the ``array`` bench shows that the tails limit the crossing spread.
+     - ``array`` at fast_hot.
+   * - R4-7
+     - The reset term at tap 1, slow_cold, is about 2 mV with a 10 ns first interval, so the 12 mV measured before has another cause.
+     - minor
+     - Measured again with equal intervals.
+     - ``array`` at slow_cold.
+   * - R4-8
+     - The ladder's slowest mode with 1 pF on every tap is about 49 ns, so the gate kicks at c7 leave about 1 mV in the next first interval.
+     - minor
+     - Open, with the tap capacitors against a lower-impedance ladder.
+     - ``taps``: row ``tap_mean``.

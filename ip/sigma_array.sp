@@ -11,14 +11,14 @@ XC1 source vssa cap_cmim w=4.04u l=4.04u
 * M2 tap switch, CMOS so that mid-range taps settle at 1.08 V and -20 C
 XM2N gate tap_n tap vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM2P gate tap_p tap vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* M3 input switch: no single device passes 0.4 to 1.0 V at 1.08 V. The two
-* halves are equal, so the in_n and in_p edges kick the unit gate by equal
-* and opposite amounts. A wider nMOS lifted every gate by about 0.1 V for the
-* first nanosecond of the second interval at slow_cold, where neither half
-* conducts near 0.5 V, and put crossings 2 to 4 up to 0.7 LSB above the
-* line through crossings 1 and 15.
-XM3N gate in_n input vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to XM3P, so their edge kicks on the gate cancel
-XM3P gate in_p input vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to XM3N
+* M3 input switch: no single device passes 0.4 to 1.0 V at 1.08 V. The nMOS is
+* the wider one, so that the overlap charge of in_n cancels the pMOS channel
+* charge that the hold node would otherwise lose when the switch closes.
+XM3N gate in_n input vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM3P gate in_p input vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* wire loads
+XCs source vssa cparasitic c=0.5f
+XCg gate vssa cparasitic c=0.6f
 .ends rubato_sigma_half
 
 * Full unit: exactly two half slices at the source node, one gate path
@@ -32,8 +32,10 @@ XC1A source vssa cap_cmim w=4.04u l=4.04u
 XC1B source vssa cap_cmim w=4.04u l=4.04u
 XM2N gate tap_n tap vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM2P gate tap_p tap vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM3N gate in_n input vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to XM3P, so their edge kicks on the gate cancel
-XM3P gate in_p input vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to XM3N
+XM3N gate in_n input vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM3P gate in_p input vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCs source vssa cparasitic c=1f
+XCg gate vssa cparasitic c=0.6f
 .ends rubato_sigma_full
 
 * Dummy slice: an off M1 that gives a line the drain load of one half unit
@@ -86,4 +88,16 @@ XHB hbm t0 t16 rst tap_n tap_p in_n in_p vdda vssa rubato_sigma_half
 * because the lines jump from vdda to the cascode nodes at the hold release and
 * any difference in their capacitance reaches the comparator as a charge.
 
+* wire loads: lines run the length of the row
+XW3P g3p vssa cparasitic c=8f
+XW3M g3m vssa cparasitic c=8f
+XW2P g2p vssa cparasitic c=8f
+XW2M g2m vssa cparasitic c=8f
+XW1P g1p vssa cparasitic c=8f
+XW1M g1m vssa cparasitic c=8f
+XWAP hap vssa cparasitic c=8f
+XWAM ham vssa cparasitic c=8f
+XWBP hbp vssa cparasitic c=8f
+XWBM hbm vssa cparasitic c=8f
+XWH hold vssa cparasitic c=20f
 .ends rubato_array

@@ -18,15 +18,15 @@ C1_SIZE = dict(w='4.04u', l='4.04u')
 # array gate path, one a unit
 M2N_SIZE = dict(w='0.3u', l='0.13u', ng='1')
 M2P_SIZE = dict(w='0.3u', l='0.13u', ng='1')
-M3N_SIZE = dict(w='1u', l='0.13u', ng='1')
-M3P_SIZE = dict(w='1u', l='0.13u', ng='1')
+M3N_SIZE = dict(w='1.5u', l='0.13u', ng='1')
+M3P_SIZE = dict(w='0.5u', l='0.13u', ng='1')
 # half units step from this tap to this level
 HALF_TAP = 't0'
 HALF_INPUT = 't16'
 
 # ladder
-SEGMENT_SIZE = dict(w='1u', l='1.4u', b='0')
-TAP_CAP_SIZE = dict(w='12.9u', l='12.9u')
+SEGMENT_SIZE = dict(w='1u', l='7u', b='0')
+TAP_CAP_SIZE = dict(w='25.8u', l='25.8u')
 
 LAYERS = {
     'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'NWell': (31, 0),
@@ -356,9 +356,7 @@ def draw_ladder(path):
 
     # tap capacitors, 5 columns by 3 rows above the tap buses
     mim = microns(TAP_CAP_SIZE['w'])
-    # Caps on a 16 um pitch put every contact island on an odd um and every
-    # segment strap on an even one, so no island riser meets a strap riser.
-    column_pitch = 16.0
+    column_pitch = 28.0
     row_pitch = mim + 1.2 + 2.4
     plate_y0 = 19.0
     bus_y0 = 9.0

@@ -2,10 +2,10 @@
 
 // Sequencer and decoder for one RUBATO channel. A 3-bit counter walks the
 // eight cycles of a conversion, and every phase is a flop loaded from the
-// cycle about to start, so the drivers never see decode glitches. Negedge
-// flops end the two line holds in the middle of c1 and c3, where comparator
-// tracking also starts. At the end of c7 the five decisions are decoded from
-// Gray code and registered, with valid from the first full conversion on.
+// cycle about to start, so the drivers never see decode glitches. A negedge
+// flop moves the hold release and the start of comparator tracking to the
+// middle of c3. At the end of c7 the five decisions are decoded from Gray
+// code and registered, with valid from the first full conversion on.
 
 module rubato_ctrl (
     input  logic       clk,
@@ -29,9 +29,8 @@ module rubato_ctrl (
     logic [2:0] cycle;
     logic [2:0] next_cycle;
     logic       running;
-    logic       hold_c1;
-    logic       hold_c3;
-    logic       mid_c1;
+    logic       reset_c01;
+    logic       hold_c23;
     logic       trk_late;
     logic       mid_c3;
     logic       g0;
@@ -53,20 +52,17 @@ module rubato_ctrl (
     // phases loaded from the cycle about to start
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            // Hold in reset, so the bootstrap is charged before the first track.
-            ph_track   <= 1'b0;
-            ph_rst     <= 1'b0;
-            hold_c1    <= 1'b0;
-            hold_c3    <= 1'b0;
+            ph_track   <= 1'b1;
+            reset_c01  <= 1'b0;
+            hold_c23   <= 1'b0;
             ph_sel     <= 1'b0;
             trk_late   <= 1'b0;
             ph_intg    <= 1'b0;
             ph_lat     <= 1'b0;
         end else begin
             ph_track   <= (next_cycle == 3'd7) || (next_cycle <= 3'd2);
-            ph_rst     <= (next_cycle == 3'd0);
-            hold_c1    <= (next_cycle == 3'd1);
-            hold_c3    <= (next_cycle == 3'd3);
+            reset_c01  <= (next_cycle <= 3'd1);
+            hold_c23   <= (next_cycle == 3'd2) || (next_cycle == 3'd3);
             ph_sel     <= (next_cycle >= 3'd3) && (next_cycle <= 3'd6);
             trk_late   <= (next_cycle == 3'd4);
             ph_intg    <= (next_cycle == 3'd5) || (next_cycle == 3'd6);
@@ -74,23 +70,21 @@ module rubato_ctrl (
         end
     end
 
-    // Half-cycle flops, high from the falling edge in c1 (c3) to the one in c2
-    // (c4). They end each line hold after half a cycle and start ph_trk early.
-    // Each term below changes on one input at a time, so the gates cannot glitch.
+    // Half-cycle flop, high from the falling edge in c3 to the one in c4. It
+    // cuts ph_hold short and starts ph_trk early. Each output below changes on
+    // one input at a time, so the gates cannot glitch.
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            mid_c1 <= 1'b0;
+        if (!rst_n)
             mid_c3 <= 1'b0;
-        end else begin
-            mid_c1 <= (cycle == 3'd1);
+        else
             mid_c3 <= (cycle == 3'd3);
-        end
     end
 
-    // The units integrate on their taps in c1 and c2 and on the held input in
-    // c3 and c4, so the two intervals are equal. The lines are held for the
-    // first half of each, so their drains follow the same history in both.
-    assign ph_hold = (hold_c1 & ~mid_c1) | (hold_c3 & ~mid_c3);
+    // Reset holds through c1, so the units integrate on their taps for one
+    // cycle against two before the decision. With equal intervals the channel
+    // read the codes near both ends of the range one code low at tt.
+    assign ph_rst  = reset_c01;
+    assign ph_hold = hold_c23 & ~mid_c3;
     assign ph_trk  = trk_late | mid_c3;
 
     // Gray to binary

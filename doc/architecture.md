@@ -4,7 +4,11 @@ This is the plan of the channel as it is being rebuilt after the first
 transistor-level channel. The first channel is described in `datasheet.md`;
 what changes here is the timing, the way the folding lines are held, the
 place of the swap mux, the unit's first interval and the half unit's step.
-The rest of the channel stays as built.
+The rest of the channel stays as built. Of these changes, the channel now has
+the repaired track-and-hold, the stiffer ladder and the equal input switch of
+the units; the equal intervals, the line hold and the new input stage were
+built and measured at block level but are not in the channel yet (see
+`design_notes.md`).
 
 ## What stays
 

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first channel, what caused it and
+Each entry is a failure met while building the channel, what caused it and
 what was done. Figures name the run that showed them; all are schematic
 simulations at nominal devices unless they say otherwise.
 
@@ -51,18 +51,21 @@ The first channel ramp at tt held 20 to 60 mV below the input: a gain of 0.934
 their charge with the hold node when the input switches close, and the hold
 capacitor was 1 pF. It is now 3 pF.
 
-## Transitions high at tt with equal intervals
+## Transitions high at tt with equal intervals (first channel)
 
 With two cycles on the taps and two on the input, the ramp at tt read most code
 centres one code low (15 errors) once the hold was fixed, which put the
 transitions 0.3 to 0.6 LSB high. Holding the lines at 0.93 V instead of vdda
 (scratch copy of the channel) moved them by less than 0.1 LSB, and ideal taps
-did not move them at all. At the unit level (array alone, ideal hold and taps),
+did not move them at all. A later bench of single units with ideal steps
+disagrees: there the same change moved tap 15 by 13.7 mV at tt (see the drain
+step below), so the channel comparison is not to be trusted. At the unit level (array alone, ideal hold and taps),
 a unit whose gate does not move carries 11% less than a half unit at the
 decision with equal intervals and 4% more with a 7.5 ns first interval. Reset now
 holds through c1, so the first interval is one cycle, and the ramp at tt reads
-every code right. The review of this timing traces the slow_cold failure to the
-same choice, so it is an open item, not a fix.
+every code right. The review of this timing traced the slow_cold failure to the
+same choice, and the specification sets the intervals equal, so the rebuilt
+channel is back at two cycles each (see the entries below).
 
 ## Hold offset from the input switches
 
@@ -87,3 +90,94 @@ which stepped on every clock edge that saw ph_rst, stepped twice a conversion
 and played one level for all 15 estimates. The measurement refused the record
 (the last transition below the first). The logic now steps on the first edge of
 ph_rst only.
+
+## Drain step between the two intervals
+
+The first channel held its lines at vdda through the first interval and let
+them fall to the cascode nodes in the second. A scratch bench of single units
+with ideal steps put the effect at +2.6, +6.9 and +13.7 mV on taps 1, 8 and 15
+at tt and up to +24 mV at fast_hot, larger than the 0.1 LSB that the line hold
+of 0.93 V had suggested in the channel. The plan was to clamp the lines at the
+cascode level with an nMOS follower, but a follower with its gate at vdda
+reaches only 0.61 V at ss, -20 C, 1.08 V (0.82 V at tt) against a decision level
+of about vdda - 0.27 V, so the step would come back with the other sign
+(review R4-1, scratch simulation of the follower). We now hold the lines at
+vdda for the first half of each interval and leave them on their cascodes for
+the second half, so the drain history is the same in both intervals and its
+effect cancels with the rest of the unit's offset.
+
+## Bisection result on the window's edge
+
+At slow_cold the first channel's linearity bisection ended transitions 1 to 4
+on the top of its 2.2 LSB window, and the DNL and INL were taken from those
+bounds as if they were levels. The measurement now refuses a record in which any
+level lies within one resolution step of its window's edge
+(`scripts/measure.py`, `window_edges`), so such a run fails instead of
+reporting a figure.
+
+## Bootstrap bottom plate below ground
+
+At fast_hot, with the input jumping between 0.38 and 1.02 V, the first
+channel's bootstrap took its bottom plate to -0.44 V for about 0.2 ns at the
+start of every track, and XMO saw 1.74 V (scratch bench of the track-and-hold,
+ideal phases). The top plate lends about 90 fC to the switch gate through XMG
+while the bottom plate floats, and a floating capacitor has only a few fF of
+common-mode capacitance, so the pair dives until the n+ junctions clamp it.
+Holding the bottom plate grounded 150 ps longer cut the dip to -0.04 V at
+fast_hot but left -0.30 V at slow_cold. The track switch now has its gate
+precharged to vdda - Vth through the cascode before the boost starts, its
+bottom plate grounded until about 0.4 ns into track, an nMOS top-plate charger
+whose gate is pumped above vdda (a pMOS there had its drain junction on vdda
+and its well on the top plate, which forward-biased whenever the top plate
+dipped), and a weak pull-down followed by a strong one at the end of track.
+The `boot` bench (its post script checks every terminal pair of every MOS in
+the cell) reads 1.04 times the supply at fast_hot and 1.33 at slow_cold, against
+1.31 and more before, and 24 to 32 mV of forward bias from capacitive kicks,
+against 465 mV. The remaining peak is the cascode XMC at the end of track: a
+cascode with its gate on vdda cannot pass current until its source is a
+threshold below vdda, so the boosted gate appears across it. Both rows stay
+open; twelve variants are listed in the pending row.
+
+## Tap capacitors against a stiffer ladder
+
+With 20 uA in the ladder, the gate charge that every unit returns to its tap at
+c7 left the taps 3.2 mV off on average over the first interval (`taps`, tt),
+against 0.4 mV, and the 1 pF tap capacitors took 78% of the channel's MIM. A
+scratch copy of the taps bench with the equal intervals compared:
+
+| ladder | tap capacitors | unit current error, tt / slow_cold (%) | mean tap error, tt / slow_cold (mV) | ladder power (uW) | tap MIM (um2) |
+|---|---|---|---|---|---|
+| 20 uA | 1 pF | 0.78 / 0.63 | 3.20 / 3.33 | 12 | 9,985 |
+| 56 uA | 250 fF | 0.80 / 1.12 | 0.56 / 0.44 | 34 | 2,500 |
+| 94 uA | 1 pF | 0.71 / 0.87 | 0.65 / 0.80 | 56 | 9,985 |
+| 94 uA | 250 fF | 0.89 / 0.53 | 0.46 / 0.29 | 56 | 2,500 |
+| 94 uA | none | 1.13 / 1.08 | 0.64 / 0.49 | 56 | 0 |
+| 150 uA | none | 0.64 / 0.61 | 0.37 / 0.28 | 90 | 0 |
+
+The ladder now carries 94 uA with 250 fF on every tap. The 150 uA ladder without
+capacitors meets both budgets, but a bank of 64 columns would draw 9.6 mA from
+its reference rails, and with the 100 ohm that one column sees in the benches
+the rails would sag by 15 mV at each end, against 9 mV at 94 uA. The drawn ladder went from 14,922 to
+5,427 um2.
+
+## New input stage did not convert in the channel
+
+The input stage of the plan (each line on its own cascode, a pMOS series
+switch, the swap on the source drains and the cascode drains, the comparator
+equalized in c0) was built and measured at block level: over ten seeds at tt
+its offset sigma was 11.7 nA against 13.5 nA (clipped) before, with the
+sources now the largest term (3.6 nA per mV of threshold, because the source
+mismatch moves the cascode node and its 12 to 16 fF of line at the crossing).
+Its residual with unit-like lines was +22 nA at tt and fast_hot, from the
+different decay of the two lines, and at slow_cold the nMOS drain mux could not
+pass the storage level of about 0.6 V, so the comparator gave no usable
+decision there; a CMOS drain mux made every decision read high. Put into the
+whole channel with equal intervals and the new line hold, the ramp at tt read
+17 of 18 codes wrong: the stored difference of the comparator sides was the
+same, about +20 mV, at 0.42 V and at 0.95 V of input, so the line currents did
+not reach the storage as the block bench assumed (scratch run of the channel at
+a fixed input, nodes of the g3 stage). The cause is not found yet. Because
+the first channel's ramp at tt reads every code right only with its own
+timing, the channel keeps its first input stage, comparator, drivers and
+control timing (first interval of one cycle) until the new stage works in the
+channel; the equal intervals and the new line hold are not in the channel yet.
