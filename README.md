@@ -62,10 +62,11 @@ each figure to its row. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
 
-Set-up on a fresh machine, from the project root:
+Set-up on a fresh machine, from the project root (both targets below also run
+it themselves when needed):
 
     bash .ci/install
-    make rtl
+    make setup rtl layout
 
 The main job, the typical-corner ramp of the whole channel:
 
@@ -76,8 +77,10 @@ about an hour on 8 cores):
 
     make test
 
-`make bench BENCH=unit CORNER=slow_cold` runs one bench at one corner, and
-`make linearity` the bisection at the typical corner.
+`make bench BENCH=unit CORNER=slow_cold` runs one bench at one corner,
+`make linearity` the bisection at the typical corner, and `make crossings` the
+block benches at the crossings of the specification's ranges (outside CI; not
+run yet).
 
 ## Tree
 
@@ -85,8 +88,9 @@ about an hour on 8 cores):
 |---|---|
 | `ip/` | one block a file: ladder, track-and-hold, sigma array, input stage, bias, comparator, latch, drivers and the channel top |
 | `rtl/rubato_ctrl.sv` | 8-cycle sequencer, Gray-to-binary decoder |
-| `benches/` | ngspice decks of the channel (`ramp`, `linearity`) and of the blocks (`unit`, `taps`, `track`, `comparator`, `drivers`), the control include `ctrl.inc` and the bisection logic of the linearity bench |
-| `scripts/measure.py` | code errors, DNL, INL and missing codes from the decks' output |
+| `benches/` | ngspice decks of the channel (`ramp`, `linearity`, `startup`) and of the blocks (`array`, `unit`, `taps`, `track`, `boot`, `comparator`, `drivers`, and the drawn cells), the control include `ctrl.inc` with the drivers in `phases.inc`, and the bisection logic of the linearity bench |
+| `layout/` | klayout.db script of the sigma array and the ladder, and the PNG snapshots |
+| `scripts/` | code errors, DNL, INL, missing codes and the window check (`measure.py`), array crossings (`crossings.py`), bootstrap stress (`boot_stress.py`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes |
 | `tests/` | unit tests of the measurements, with their cases |
@@ -109,8 +113,16 @@ vrefh) are described in `doc/datasheet.md` and were reviewed again
 
 ## Status
 
-The channel is a first cut on schematics: nothing is drawn yet, so every row
-that the specification sets on the extracted array is judged on the schematic
-array, and the layout, the model and the logic flow are open items. The open
-rows and parts, with their best figures, are in `signoff/pending`, which CI
-prints.
+The channel is a first cut on schematics. The sigma array (15,479 um2) and the
+ladder (14,922 um2, 9,985 of it tap capacitors) are drawn by `layout/draw.py`
+and pass DRC and LVS in their own configurations of kind analog
+(`signoff/rubato_array.toml`, `signoff/rubato_ladder.toml`, layouts in
+`doc/layout_*.png`), but the channel benches still simulate their schematics:
+with the extracted array the ramp at tt read most codes wrong, because the
+drawn wires load the phase lines with about twice what the drivers were sized
+for. The repairs of the plan in `doc/architecture.md` (equal intervals, line
+hold in both intervals, input stage with the swap on small nodes, repaired
+bootstrap, stiffer ladder) were built and measured at block level; the channel
+keeps its first blocks and timing until they convert together, as
+`doc/design_notes.md` records. The open rows and parts, with their best
+figures, are in `signoff/pending`, which CI prints.
