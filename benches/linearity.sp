@@ -53,8 +53,10 @@ XDUT vdda 0 vrefh vrefl vin ph_track ph_rst ph_hold ph_sel ph_trk ph_intg ph_lat
 
 * a warm-up conversion, 8 rounds of 15, two frames until the last code is
 * judged, then the 15 final estimates, one a cycle
-* A relative tolerance of 1e-3 reads the same codes as 1e-4 in a third less time.
-.option reltol=1e-3
+* At tt a relative tolerance of 3e-4 puts every transition of the linearity run
+* within 0.64 mV (one bisection step) of a run at 1e-4; 1e-3 moved two of them
+* by 1.28 mV and is not used.
+.option reltol=3e-4
 
 * The operating point of a channel full of latches does not always converge,
 * so the run starts from rest (uic) with the ladder taps at their voltages;

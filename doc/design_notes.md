@@ -181,3 +181,35 @@ the first channel's ramp at tt reads every code right only with its own
 timing, the channel keeps its first input stage, comparator, drivers and
 control timing (first interval of one cycle) until the new stage works in the
 channel; the equal intervals and the new line hold are not in the channel yet.
+
+## Array bench operating point at ss and -20 C
+
+The `array` bench gave no figure at slow_cold and at ss, -20 C, 1.32 V: ngspice's
+operating point failed after dynamic and true gmin stepping and source
+stepping, so the row read "not measured". The channel benches never solve an
+operating point (they start from rest with `uic`, and reset and the first
+conversion bring the circuit up), and the array bench now does the same. At tt
+the spread reads 0.4326 LSB from rest against 0.43 with the operating point,
+and slow_cold now reads 1.42 LSB (array, schematic).
+
+## Solver tolerance of the channel benches
+
+The ramp and linearity decks set a relative tolerance of 1e-3 over the
+configuration's 1e-4, and at tt the ramp read code 8 right only with it.
+Four linearity runs at tt with unchanged decks apart from the tolerance
+(first track-and-hold, schematic, transitions in mV against the run at 1e-4,
+analysis time of the tt run with the machine shared by other runs):
+
+| reltol | analysis (s) | t01 | t02 | t03 | t04 | t05 | t06 | t07 | t08 | t09 | t10 | t11 | t12 | t13 | t14 | t15 | worst |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1e-4 | 1240 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | 0.00 |
+| 2e-4 | 1252 | +0.00 | +0.00 | +0.00 | -0.64 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.64 | +0.00 | 0.64 |
+| 3e-4 | 1162 | -0.64 | +0.00 | +0.00 | -0.64 | +0.64 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.64 | +0.64 | 0.64 |
+| 1e-3 | 741 | -0.64 | +0.00 | -0.64 | -0.64 | +1.28 | +1.28 | +0.64 | +0.00 | +0.00 | +0.00 | +0.00 | +0.64 | +0.64 | +0.64 | +0.64 | 1.28 |
+
+A step of 0.64 mV is one bisection step. 1e-3 moves transitions 5 and 6 by
+two steps, more than the 1 mV that a solver setting may move a transition, so
+both decks now run at 3e-4. At 3e-4 the ramp at tt with the first
+track-and-hold read code 8 as 7 (transition 8 lies 0.13 mV above the code
+centre in the linearity run), and with the repaired track-and-hold it reads
+every code right.
