@@ -114,13 +114,17 @@ RAIL_VSSA = (-1.7, -1.0)
 TALLEST = max(microns(size['w']) for size in (M1_SIZE, M4_SIZE, M2N_SIZE, M2P_SIZE, M3N_SIZE, M3P_SIZE))
 RAIL_VDDA = (TALLEST + 0.7, TALLEST + 1.3)
 BUS_Y0 = 3.8
+# All lines fall together at the hold release, so a line beside another line
+# sees less load than one beside a fixed net. Each pair therefore has its
+# partner on one side and a fixed net on the other (t16 or a vssa guard).
 BUSES = (['local', 'rst', 'tap_n', 'tap_p', 'in_n', 'in_p', 'hold']
          + ['t%d' % k for k in range(17)]
-         + ['g3p', 'g3m', 'g2p', 'g2m', 'g1p', 'g1m', 'hap', 'ham', 'hbp', 'hbm', 'guard'])
+         + ['g3p', 'g3m', 'guard3', 'g2p', 'g2m', 'guard2', 'g1p', 'g1m', 'guard1',
+            'hap', 'ham', 'guarda', 'hbp', 'hbm', 'guardb'])
 # The phases, hold and lines switch along the whole row, so they get a wider
 # pitch against the coupling to their neighbours. The taps stay close.
-WIDE = ['rst', 'tap_n', 'tap_p', 'in_n', 'in_p', 'hold',
-        'g3p', 'g3m', 'g2p', 'g2m', 'g1p', 'g1m', 'hap', 'ham', 'hbp', 'hbm', 'guard']
+WIDE = ['rst', 'tap_n', 'tap_p', 'in_n', 'in_p', 'hold'] + BUSES[BUSES.index('g3p'):]
+GUARDS = [name for name in BUSES if name.startswith('guard')]
 WIDE_PITCH = 1.5
 BUS_Y = {BUSES[0]: BUS_Y0}
 for below, name in zip(BUSES, BUSES[1:]):
@@ -312,13 +316,14 @@ def draw_array(path):
             continue
         y = BUS_Y[name]
         array.box('Metal2', -0.5, y - 0.15, width + 0.5, y + 0.15)
-        if name != 'guard':
+        if name not in GUARDS:
             array.label('Metal2', name, -0.3, y)
 
-    # The top line would otherwise miss the neighbour that its partner has.
+    # guards to the vssa rail at the right end
     array.via_stack(width + 0.2, sum(RAIL_VSSA) / 2, 1, 3)
-    array.vertical(width + 0.2, sum(RAIL_VSSA) / 2, BUS_Y['guard'])
-    array.box('Via2', width + 0.105, BUS_Y['guard'] - 0.095, width + 0.295, BUS_Y['guard'] + 0.095)
+    array.vertical(width + 0.2, sum(RAIL_VSSA) / 2, BUS_Y[GUARDS[-1]])
+    for name in GUARDS:
+        array.box('Via2', width + 0.105, BUS_Y[name] - 0.095, width + 0.295, BUS_Y[name] + 0.095)
     array.box('Metal5', -0.5, PLATE_Y, width + 0.5, PLATE_Y + PLATE_H)
     array.label('Metal1', 'vssa', -0.3, sum(RAIL_VSSA) / 2)
     array.label('Metal1', 'vdda', -0.3, sum(RAIL_VDDA) / 2)
