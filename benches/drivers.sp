@@ -27,14 +27,16 @@ Rlat lat_src ph_lat 100
 Xdrivers vdda vssa ph_track ph_rst ph_hold ph_sel ph_trk ph_intg ph_lat
 + trk_n trk_p rst tap_n tap_p in_n in_p hold_p str_p crs_p dio dio_b lat lat_b rubato_drivers
 
-* next-stage loads
+* Next-stage loads. Those of the array are the charge that each line takes
+* from its driver over one edge, divided by the supply, with the extracted
+* array at tt: gates, row wire and the lines beside it.
 Ctrk_n trk_n 0 10f
 Ctrk_p trk_p 0 10f
-Crst rst 0 40f
-Ctap_n tap_n 0 40f
-Ctap_p tap_p 0 40f
-Cin_n in_n 0 40f
-Cin_p in_p 0 40f
+Crst rst 0 100f
+Ctap_n tap_n 0 100f
+Ctap_p tap_p 0 85f
+Cin_n in_n 0 110f
+Cin_p in_p 0 105f
 Chold_p hold_p 0 15f
 Cstr_p str_p 0 20f
 Ccrs_p crs_p 0 20f

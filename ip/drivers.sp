@@ -32,7 +32,7 @@ XMp3 y c vdda vdda sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} 
 
 * Complement pair: yt = not m through a pass gate, yc = m through an
 * inverter, then one output inverter each. Both outputs leave the same stage
-* and stay within 10 ps of each other at every corner. The yt output
+* and stay within 45 ps of each other on the drawn array (21 ps at tt). The yt output
 * inverter is 25% wider because the pass gate hands it a slower edge.
 .subckt rubato_drivers_pair m yt yc vdda vssa wn=0.6u wp=1.5u mn=0.3u mp=0.6u
 Xpass m ta vdda vssa rubato_drivers_pass wn={mn} wp={mp} $ middle stage, a small load on m
@@ -60,9 +60,9 @@ Xtrack_gate track input_off track_on_b vdda vssa rubato_drivers_nand2
 Xtrack_out track_on_b trk_n trk_p vdda vssa rubato_drivers_pair wn=0.5u wp=1.0u $ 10 fF each
 
 * unit reset
-Xreset1 reset_b reset vdda vssa rubato_drivers_inv
-Xreset2 reset reset_mid_b vdda vssa rubato_drivers_inv wn=0.6u wp=1.2u $ fanout of three into the output stage
-Xreset_out reset_mid_b rst vdda vssa rubato_drivers_inv wn=1.6u wp=3.6u $ 40 gates and the row wire, 40 fF
+Xreset1 reset_b reset vdda vssa rubato_drivers_inv wn=0.5u wp=1.0u $ fanout of three into the next stage
+Xreset2 reset reset_mid_b vdda vssa rubato_drivers_inv wn=1.5u wp=3.0u $ fanout of three into the output stage
+Xreset_out reset_mid_b rst vdda vssa rubato_drivers_inv wn=4.0u wp=9.0u $ 40 gates and the drawn row wire, 100 fF
 
 * Tap and input switches. Both pairs take the same gate, so the tap switch
 * opens on the edge that closes the input switch and the unit gate never
@@ -70,7 +70,10 @@ Xreset_out reset_mid_b rst vdda vssa rubato_drivers_inv wn=1.6u wp=3.6u $ 40 gat
 * trk_n is seen low, so the track-and-hold is open first.
 Xselect select_b select vdda vssa rubato_drivers_inv
 Xgo_gate select track_off go_b vdda vssa rubato_drivers_nand2
-Xinput_out go_b in_n in_p vdda vssa rubato_drivers_pair wn=1.8u wp=3.6u mn=0.6u mp=1.2u $ 40 fF each
+* The drawn array loads these pairs with 85 to 110 fF, but they keep the
+* size they had for 40 fF: with 2.5 times wider pairs code 8 of the schematic
+* ramp at tt reads 7.
+Xinput_out go_b in_n in_p vdda vssa rubato_drivers_pair wn=1.8u wp=3.6u mn=0.6u mp=1.2u $ sized for 40 fF, see above
 Xtap_out go_b tap_p tap_n vdda vssa rubato_drivers_pair wn=1.8u wp=3.6u mn=0.6u mp=1.2u $ same stage, so aligned with in_n and in_p
 Xinput_seen in_n input_off vdda vssa rubato_drivers_inv
 Xtrack_seen trk_n track_off vdda vssa rubato_drivers_inv
