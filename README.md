@@ -113,14 +113,13 @@ vrefh) are described in `doc/datasheet.md` and were reviewed again
 
 ## Status
 
-The channel is a first cut on schematics. The sigma array (15,479 um2) and the
+The channel is a first cut on schematics. The sigma array (17,665 um2) and the
 ladder (14,922 um2, 9,985 of it tap capacitors) are drawn by `layout/draw.py`
 and pass DRC and LVS in their own configurations of kind analog
 (`signoff/rubato_array.toml`, `signoff/rubato_ladder.toml`, layouts in
 `doc/layout_*.png`), but the channel benches still simulate their schematics:
-with the extracted array the ramp at tt read most codes wrong, because the
-drawn wires load the phase lines with about twice what the drivers were sized
-for. The repairs of the plan in `doc/architecture.md` (equal intervals, line
+with both blocks extracted the ramp at tt reads 9 codes wrong, each one low
+(`doc/design_notes.md`, Extracted array in the channel). The repairs of the plan in `doc/architecture.md` (equal intervals, line
 hold in both intervals, input stage with the swap on small nodes, repaired
 bootstrap, stiffer ladder) were built and measured at block level; the channel
 keeps its first blocks and timing until they convert together, as

@@ -181,3 +181,44 @@ the first channel's ramp at tt reads every code right only with its own
 timing, the channel keeps its first input stage, comparator, drivers and
 control timing (first interval of one cycle) until the new stage works in the
 channel; the equal intervals and the new line hold are not in the channel yet.
+
+## Extracted array in the channel
+
+With the extracted array and ladder in place of their schematics, the ramp at
+tt read 14 codes wrong (95 uW), where the schematics read none (71 uW). Codes 9
+to 15 came out as 7 down to 1, so the g3 decision never went high. We traced
+two causes. In scratch copies of the ramp with parts of the extracted
+capacitance moved into the schematic, the fixed part of the line loads alone
+gave the same 14 errors, and the phase line loads alone gave 5.
+
+The first cause was the order of the line buses. All ten lines fall together
+at the hold release, so a line beside another line is hardly loaded by it,
+while a line beside a fixed net is. g3p had tap 16 beside it and g3m had g2p,
+and hbm had the guard while hbp had ham, which left 13 fF of difference in g3
+and 14 fF in hb (the `comparator` bench shows -160 nA for 15 fF). A vssa
+guard now follows every pair, so each line has its partner on one side and a
+fixed net on the other, and the pairs agree within 1.3 fF (41 to 56 fF a
+line). The array grew from 42.5 to 48.5 um in height. The ramp at tt then read
+9 codes wrong, each one low.
+
+The phase lines carry 73 to 82 fF of drawn wiring against the 3 fF that the
+drivers were given. Over one edge they take 84 to 110 fF from their drivers
+(6 to 36 fF on the schematic, gates only), and the edges at the array slowed
+from 56 to 159 ps to 182 to 259 ps (10 to 90%). Their resistance plays no
+part: 0.3 um of Metal2 across 365 um is about 107 ohm, or about 5 ps at the far
+end. Output stages 2.5 times wider brought the edges back to 87 to 167 ps, but
+the ramp with the extracted array read the same 9 codes, and on the schematics
+the wider select pairs alone moved code 8 to 7. So only the reset chain was
+widened (rst edges of 90 to 100 ps at tt), and with it the channel with both
+blocks extracted reads 10 codes wrong at tt. On the drawn loads the `drivers`
+bench keeps at least 298 ps from track to input and 158 ps from storage to
+cross over the three corners, with the pairs up to 43 ps apart at slow_cold.
+
+What is left comes from several terms of 0.1 to 0.3 LSB each, on a channel
+whose schematic already spreads its crossings by 0.43 LSB. Without the line
+capacitance the scratch ramp read 4 codes wrong, and with only the ground part
+of the phase and hold loads it read 2. The `array` bench on ideal lines spreads
+the 15 crossings 0.82 LSB with the extracted array against 0.43 on the
+schematic, with taps 5 and 6 about 20 mV low. A wider line pitch (3 um) and a
+guard between in_p and hold changed which codes failed, not how many (9). The
+channel benches therefore still simulate the schematics of both blocks.
