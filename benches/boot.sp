@@ -54,9 +54,9 @@ Vhbm hbm 0 {vline}
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(vdda) v(vin) v(hold) v(trk_n) v(trk_p) v(xth.gate) v(xth.top) v(xth.bottom) v(xth.pgate) v(xth.mid)
+save v(vdda) v(vin) v(hold) v(trk_n) v(trk_p) v(xth.gate) v(xth.top) v(xth.bottom) v(xth.pgate) v(xth.mid) v(xth.stack) v(xth.start) v(xth.charge) v(xth.charge_b) v(xth.pump) v(xth.pump_b) v(xth.late) v(xth.late_b) v(xth.hold_late)
 tran 10p 280n 80n 50p uic
-wrdata boot_waves.txt v(vdda) v(vin) v(hold) v(trk_n) v(trk_p) v(xth.gate) v(xth.top) v(xth.bottom) v(xth.pgate) v(xth.mid)
+wrdata boot_waves.txt v(vdda) v(vin) v(hold) v(trk_n) v(trk_p) v(xth.gate) v(xth.top) v(xth.bottom) v(xth.pgate) v(xth.mid) v(xth.stack) v(xth.start) v(xth.charge) v(xth.charge_b) v(xth.pump) v(xth.pump_b) v(xth.late) v(xth.late_b) v(xth.hold_late)
 
 let gate_peak_v = vecmax(v(xth.gate))
 let bottom_min_mv = 1000*vecmin(v(xth.bottom))
