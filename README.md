@@ -122,7 +122,7 @@ with the extracted array the ramp at tt read most codes wrong, because the
 drawn wires load the phase lines with about twice what the drivers were sized
 for. The repairs of the plan in `doc/architecture.md` (equal intervals, line
 hold in both intervals, input stage with the swap on small nodes, repaired
-bootstrap, stiffer ladder) were built and measured at block level; the channel
-keeps its first blocks and timing until they convert together, as
-`doc/design_notes.md` records. The open rows and parts, with their best
+bootstrap, stiffer ladder) were built and measured at block level. The
+repaired bootstrap is in the channel; the rest waits until it converts with
+them, as `doc/design_notes.md` records. The open rows and parts, with their best
 figures, are in `signoff/pending`, which CI prints.

@@ -5,8 +5,8 @@ transistor-level channel. The first channel is described in `datasheet.md`;
 what changes here is the timing, the way the folding lines are held, the
 place of the swap mux, the unit's first interval and the half unit's step.
 The rest of the channel stays as built. Of these changes, the channel now has
-the repaired track-and-hold, the stiffer ladder and the equal input switch of
-the units; the equal intervals, the line hold and the new input stage were
+the repaired track-and-hold and the equal input switch of the units; the
+stiffer ladder, the equal intervals, the line hold and the new input stage were
 built and measured at block level but are not in the channel yet (see
 `design_notes.md`).
 

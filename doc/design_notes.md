@@ -136,7 +136,48 @@ the cell) reads 1.04 times the supply at fast_hot and 1.33 at slow_cold, against
 against 465 mV. The remaining peak is the cascode XMC at the end of track: a
 cascode with its gate on vdda cannot pass current until its source is a
 threshold below vdda, so the boosted gate appears across it. Both rows stay
-open; twelve variants are listed in the pending row.
+open.
+
+This track-and-hold is now in the channel, on the channel's control block
+phases (first interval of one cycle, track from c7 to the end of c2). Its
+figures there, all schematic:
+
+| bench, row | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| `track`, sampled error (mV, at most 2) | 0.89 | 1.04 | 0.81 |
+| `boot`, peak against supply (at most 1) | 1.14 | 1.33 | 1.04 |
+| `boot`, forward bias (mV, at most 0) | 23.7 | 32.5 | 24.1 |
+
+The ramp at tt reads every code right (81 uW) and the start-up bench at tt reads
+conversion 0 as 1 instead of 2, as the first channel did.
+
+Two limits sit under the peak row apart from XMC. The drivers' trk_n and trk_p
+rise 36 to 45 mV above vdda at the start of each edge (`boot`, tt and
+slow_cold), the Miller kick of their output inverters, which alone is 1.03 to
+1.04 times the supply on XMD, XMD3 and XD1N. The cell's own inverters (pump_b,
+hold_late, late) do the same, and that is most of the forward bias: a CMOS
+output kicked past its rail before its other device turns on forward-biases its
+drain by some millivolts, so a cell with inverters cannot read exactly 0 mV.
+
+We tried three ways to lift the gate of XMC above vdda at the end of track, so
+that mid stays higher while the boosted gate starts to fall (`boot`, schematic):
+
+| variant | peak, fast_hot / slow_cold | forward bias, fast_hot / slow_cold (mV) |
+|---|---|---|
+| as built | 1.04 / 1.33 | 24 / 32 |
+| cascode gate kicked 6 fF from trk_p, reset by an nMOS on charge | 1.10 / 1.24 | 123 / 254 |
+| as above, 3 fF, held on vdda through a long nMOS on the switch gate | 1.07 / 1.32 | 95 / 54 |
+| second cascode above XMC with its gate on charge_b (67 fF pump cap) | 1.17 / 1.45 | 55 / 27 |
+
+In the first two the floating cascode gate followed the boost through the
+overlap capacitance of XMC while tracking (to 1.6 V at slow_cold and 1.8 V at
+fast_hot), so XMC turned on and XMH let the boost into vdda, and mid rose above
+vdda. A stronger hold on vdda also swallows the kick at the end of track. In the
+third, charge_b is still high when mid falls, so the upper cascode saw 1.55 V
+between gate and source, and the larger pump capacitor lifted charge_b 1.45 V
+above vdda. The track-and-hold stays as built. A cascode gate that is above vdda
+only while the switch gate is above vdda needs its own timed pulse, later than
+trk_p and earlier than the strong pull-down.
 
 ## Tap capacitors against a stiffer ladder
 
@@ -181,3 +222,43 @@ the first channel's ramp at tt reads every code right only with its own
 timing, the channel keeps its first input stage, comparator, drivers and
 control timing (first interval of one cycle) until the new stage works in the
 channel; the equal intervals and the new line hold are not in the channel yet.
+
+## Stiffer ladder against the reference rails
+
+The 94 uA ladder with 250 fF taps, put into the tree as drawn, missed both tap
+rows on the control block's phases, where the scratch copy of the taps bench
+had met them with the equal intervals. It also put codes wrong in the ramp. We
+then tried larger taps and more current (`taps`, schematic; a star marks a
+scratch copy of the bench's run at that corner):
+
+| ladder | tap capacitors | unit current error, tt / slow_cold / fast_hot (%) | mean tap error, tt / slow_cold / fast_hot (mV) | ramp at tt |
+|---|---|---|---|---|
+| 20 uA | 1 pF | met | 3.15 / 3.13 / 3.27 | 0 codes wrong, 81 uW |
+| 94 uA | 250 fF | 1.30 / 0.52 / 1.74 | 0.48 / 0.30 / 0.64 | 4 codes wrong, 117 uW |
+| 94 uA | 500 fF | 0.29 / 0.41 / 0.56* | 0.28 / 0.56 / 0.32* | not run |
+| 150 uA | 250 fF | - / - / 1.62* | - / - / 0.50* | not run |
+| 150 uA | 500 fF | - / 0.22* / - | - / 0.16* / - | not run |
+| 115 uA | 500 fF | 0.46 / 0.24 / 0.74 | 0.24 / 0.24 / 0.33 | 5 codes wrong, 131 uW |
+
+The 20 uA row is the channel as committed before. A dash is a corner that was
+not run. With the first
+interval starting as reset ends, the unit current error comes from the kick of
+the unit gates at the start of c1 and needs capacitance on the taps, while the
+mean error comes from the kick at c7 and needs the ladder to settle it through
+that capacitance, which more current does.
+
+The 115 uA ladder with 500 fF (segments of w 1 um, l 1 um, 327 ohm; caps of
+18.3 um on a 20 um column pitch) meets both tap rows at every corner, is drawn
+in 100.00 x 84.47 um (8,447 um2), and passes `signoff run
+signoff/rubato_ladder.toml` (DRC, LVS, extraction, 0.12 to 0.18 uV of static tap
+error on the extracted ladder, the planted tap fault caught by LVS). In the ramp
+at tt, though, codes 1 to 4 read one low and code 8 reads 7. The 100 ohm
+reference rails of the benches stand for a bank of 64 columns on a 1.5 ohm
+buffer, so every column's ladder current drops 11.5 mV at each end and squeezes
+the low and high taps toward the middle, where 20 uA dropped 2 mV. With the
+rails at 1.5 ohm (scratch copy of the ramp) only code 8 still reads 7. The
+channel keeps the 20 uA ladder until the reference buffer is specified for the
+bank's current or the end segments take up its drop. Code 8 must also be
+understood first: it reads right with the 20 uA ladder, so the tap error of the
+old ladder may be covering an offset of the middle transition.
+
