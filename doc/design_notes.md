@@ -148,8 +148,10 @@ figures there, all schematic:
 | `boot`, peak against supply (at most 1) | 1.14 | 1.33 | 1.04 |
 | `boot`, forward bias (mV, at most 0) | 23.7 | 32.5 | 24.1 |
 
-The ramp at tt reads every code right (81 uW) and the start-up bench at tt reads
-conversion 0 as 1 instead of 2, as the first channel did.
+The ramp reads every code right at tt (81 uW), 11 codes wrong at slow_cold and
+2 at fast_hot, against 12 and 1 with the first track-and-hold. The start-up
+bench reads 1, 2 and 1 codes wrong at tt, slow_cold and fast_hot, against 1, 2
+and 0 before.
 
 Two limits sit under the peak row apart from XMC. The drivers' trk_n and trk_p
 rise 36 to 45 mV above vdda at the start of each edge (`boot`, tt and
@@ -239,6 +241,7 @@ scratch copy of the bench's run at that corner):
 | 150 uA | 250 fF | - / - / 1.62* | - / - / 0.50* | not run |
 | 150 uA | 500 fF | - / 0.22* / - | - / 0.16* / - | not run |
 | 115 uA | 500 fF | 0.46 / 0.24 / 0.74 | 0.24 / 0.24 / 0.33 | 5 codes wrong, 131 uW |
+| 56 uA | 500 fF | - / - / 0.36* | - / - / 0.71* | 2 codes wrong* |
 
 The 20 uA row is the channel as committed before. A dash is a corner that was
 not run. With the first
@@ -256,7 +259,8 @@ at tt, though, codes 1 to 4 read one low and code 8 reads 7. The 100 ohm
 reference rails of the benches stand for a bank of 64 columns on a 1.5 ohm
 buffer, so every column's ladder current drops 11.5 mV at each end and squeezes
 the low and high taps toward the middle, where 20 uA dropped 2 mV. With the
-rails at 1.5 ohm (scratch copy of the ramp) only code 8 still reads 7. The
+rails at 1.5 ohm (scratch copy of the ramp) only code 8 still reads 7, and a
+56 uA ladder (segments of l 2.3 um) reads code 3 as 2 and code 8 as 7. The
 channel keeps the 20 uA ladder until the reference buffer is specified for the
 bank's current or the end segments take up its drop. Code 8 must also be
 understood first: it reads right with the 20 uA ladder, so the tap error of the
