@@ -171,10 +171,13 @@ that mid stays higher while the boosted gate starts to fall (`boot`, schematic):
 | as above, 3 fF, held on vdda through a long nMOS on the switch gate | 1.07 / 1.32 | 95 / 54 |
 | second cascode above XMC with its gate on charge_b (67 fF pump cap) | 1.17 / 1.45 | 55 / 27 |
 
-In the first two the floating cascode gate followed the boost through the
-overlap capacitance of XMC while tracking (to 1.6 V at slow_cold and 1.8 V at
-fast_hot), so XMC turned on and XMH let the boost into vdda, and mid rose above
-vdda. A stronger hold on vdda also swallows the kick at the end of track. In the
+The last two rows ran with the 115 uA ladder (stiffer ladder entry below),
+which does not touch the bootstrap. In the first two the cascode gate followed
+the boost through the overlap capacitance of XMC while tracking (1.6 V at
+slow_cold and 1.8 V at fast_hot in the first, 1.9 V at fast_hot in the second),
+so XMC turned on, XMH let the boost into vdda and mid rose above vdda. The
+switch gate then sat near vdda for the whole track. A stronger hold on vdda
+would also swallow the kick at the end of track. In the
 third, charge_b is still high when mid falls, so the upper cascode saw 1.55 V
 between gate and source, and the larger pump capacitor lifted charge_b 1.45 V
 above vdda. The track-and-hold stays as built. A cascode gate that is above vdda
