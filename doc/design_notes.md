@@ -149,7 +149,9 @@ figures there, all schematic:
 | `boot`, forward bias (mV, at most 0) | 23.7 | 32.5 | 24.1 |
 
 The ramp reads every code right at tt (81 uW), 11 codes wrong at slow_cold and
-2 at fast_hot, against 12 and 1 with the first track-and-hold. The start-up
+2 at fast_hot, against 12 and 1 with the first track-and-hold. The linearity
+bench at tt reads a DNL of 0.88 LSB, an INL of 0.51 LSB and no missing codes,
+against 0.76, 0.42 and none before. The start-up
 bench reads 1, 2 and 1 codes wrong at tt, slow_cold and fast_hot, against 1, 2
 and 0 before.
 
@@ -266,6 +268,9 @@ rails at 1.5 ohm (scratch copy of the ramp) only code 8 still reads 7, and a
 56 uA ladder (segments of l 2.3 um) reads code 3 as 2 and code 8 as 7. The
 channel keeps the 20 uA ladder until the reference buffer is specified for the
 bank's current or the end segments take up its drop. Code 8 must also be
-understood first: it reads right with the 20 uA ladder, so the tap error of the
-old ladder may be covering an offset of the middle transition.
+understood first. The linearity run at tt of the channel with the 20 uA ladder
+puts transition 8 at 717.6 mV, 0.47 LSB high and 1.2 mV under the centre of
+code 8, so the channel already reads code 8 right by a hair, and any change of
+the taps of a millivolt tips it. That offset belongs to the channel, not to the
+stiffer ladder.
 
