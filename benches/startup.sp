@@ -1,7 +1,10 @@
 RUBATO start-up: the channel powers up from rest and converts right after reset
 * Every node starts at 0 V. The supplies and reference rails ramp in 200 ns,
-* reset is released 80 ns later, and the first six conversions take six code
+* reset is released 600 ns later, and the first six conversions take six code
 * centres spread over the range. Codes come out one frame late.
+* The 1 pF tap capacitors charge through the ladder with a time constant of
+* about 50 ns, and 80 ns after the ramp tap 8 was still 45 mV low, so reset
+* must be held 600 ns after the supplies are up.
 
 .include ../ip/channel.sp
 
@@ -9,7 +12,7 @@ RUBATO start-up: the channel powers up from rest and converts right after reset
 .param frame={8*tclk}
 .param edge=50p
 .param tramp=200n
-.param t0={7*frame}
+.param t0={20*frame}
 .param reset_release={t0-tclk/4}
 
 * supplies and reference rails, ramping from rest

@@ -41,16 +41,20 @@ every row and corner is `build/signoff/rubato/spec/table.md` after `make test`.
 Corners: tt is typical at 1.2 V and 27 C, slow_cold is ss at 1.08 V and -20 C,
 fast_hot is ff at 1.32 V and 85 C.
 
-One `linearity` run (137 conversions of the whole channel, 5.5 us of
-transient) takes about 19 CPU minutes at tt (1135 s of analysis), against a
-budget of 5. The time is all in the transient of the channel, which has 474
-transistors (112 of them in the drivers and 155 in the array), against the 320
-of the plan. A ramp run at tt with a relative tolerance of 1e-4 took 25,119 time
-points for 21 frames, about 30 a ns, at 7 to 8 ms each with the PSP models; we
-have not profiled where in a frame the points fall. The channel benches run at
-1e-3, which read the same codes in a third less time in one scratch comparison. A whole `signoff run` makes 24 linearity runs (three
-corners, ten seeds at each of slow_cold and fast_hot, the 50 MS/s stretch) and
-takes about an hour on 8 cores.
+### Simulation time
+
+One `linearity` run (123 frames of the whole channel and a 15-cycle readout, 5.0 us
+of transient) takes 1,162 s of analysis at tt with a relative tolerance of
+3e-4, about 19 CPU minutes against a budget of 10. A tolerance of 1e-3 took
+741 s but moved two transitions by 1.28 mV from a run at 1e-4 (1,240 s), more
+than the 1 mV that a solver setting may move them, so it is not used
+(`doc/design_notes.md`, Solver tolerance of the channel benches; the four runs
+shared the machine with other runs, so their times are approximate). The time
+is all in the transient of the channel, which has 474 transistors (112 of them
+in the drivers and 155 in the array) evaluated with the PSP models. A whole
+`signoff run` makes 24 linearity runs (three corners, ten seeds at each of
+slow_cold and fast_hot, the 50 MS/s stretch), so CI misses its 30 minutes by
+a wide margin; the last CI run's time is in the Results section above.
 
 ## What it needs
 

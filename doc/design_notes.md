@@ -347,3 +347,16 @@ code 8, so the channel already reads code 8 right by a hair, and any change of
 the taps of a millivolt tips it. That offset belongs to the channel, not to the
 stiffer ladder.
 
+
+## First conversion after power-up
+
+With reset released 80 ns after the supplies and reference rails had ramped
+up, the `startup` bench read conversion 0 (the centre of code 2) as 1 at tt.
+The ladder charges its 1 pF tap capacitors through 1.9 kohm segments, whose
+slowest mode has a time constant of about 50 ns, and at the release tap 2 was
+still 18 mV and tap 8 45 mV below their levels (scratch copy of the bench
+with the taps measured). With reset released 600 ns after the ramp the taps
+are within 1.5 mV and every conversion at tt reads right. The bench now
+releases reset there, and the datasheet asks for reset to be held that long
+after power-up. At slow_cold the bench still reads codes 2, 5 and 10 low, the
+same low readings that the ramp shows there.
