@@ -21,6 +21,10 @@ One conversion takes eight cycles of a 200 MHz clock (c0 to c7, 5 ns each).
 | ph_intg | c5, c6 | swap mux crossed, the comparator regenerates |
 | ph_lat | c7 | the latches strobe; the decisions are registered at the end of c7 |
 
+After power-up, rst_n must stay low for at least 600 ns once the supplies and
+reference rails are up, so that the ladder's tap capacitors have charged
+(`startup` bench).
+
 A unit integrates on its tap for one cycle (c2) and on the held input for two
 (c3, c4) before the comparator stores its current. The plan had two cycles for
 both intervals, which cancels the offset of the sigmoid at the decision. With
@@ -82,7 +86,8 @@ code[3:0] and valid.
 
 ## Results
 
-All figures are simulations of the schematics (nothing is drawn yet) from one
+All figures are simulations of the schematics (the drawn array and ladder are
+not yet in the channel benches) from one
 `signoff run signoff/rubato.toml`; nominal devices unless a row says seeds.
 Unmet rows are listed with their reasons in `signoff/pending`.
 
