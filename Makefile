@@ -20,7 +20,7 @@ build/setup.stamp: .ci/install
 	touch $@
 
 # control block and the linearity bench logic, compiled for ngspice's d_cosim
-rtl: $(RTL_BUILD)/rubato_ctrl.vvp $(RTL_BUILD)/linearity_logic.vvp
+rtl: $(RTL_BUILD)/rubato_ctrl.vvp $(RTL_BUILD)/linearity_logic.vvp $(RTL_BUILD)/comparator_logic.vvp
 
 $(RTL_BUILD)/rubato_ctrl.vvp: rtl/rubato_ctrl.sv
 	mkdir -p $(RTL_BUILD)
@@ -29,6 +29,10 @@ $(RTL_BUILD)/rubato_ctrl.vvp: rtl/rubato_ctrl.sv
 $(RTL_BUILD)/linearity_logic.vvp: benches/linearity_logic.sv rtl/rubato_ctrl.sv
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -o $@ -s rubato_linearity_logic $^
+
+$(RTL_BUILD)/comparator_logic.vvp: benches/comparator_logic.sv rtl/rubato_ctrl.sv
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -o $@ -s rubato_comparator_logic $^
 
 # sigma array and ladder GDS from the kit's PCells, and their schematics for
 # LVS without the estimated wire loads, which extraction replaces

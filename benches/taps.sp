@@ -143,65 +143,6 @@ meas tran v15_lo avg v(t15) from=$&tlo_start to=$&tlo
 meas tran v01_hi avg v(t1) from=$&thi_start to=$&thi
 meas tran v08_hi avg v(t8) from=$&thi_start to=$&thi
 meas tran v15_hi avg v(t15) from=$&thi_start to=$&thi
-
-* unit currents. Unit 1 shares its line with unit 9 and unit 15 with unit 7 and a half
-* unit. Those sit on ideal taps in both arrays, so the difference of the lines is the
-* error of unit 1 or 15 alone.
-let ideal_t01_lo = -gu1_lo
-let ideal_t08_lo = -gi3p_lo
-let ideal_t15_lo = -gu15_lo
-let ideal_t01_hi = -gu1_hi
-let ideal_t08_hi = -gi3p_hi
-let ideal_t15_hi = -gu15_hi
-let i_t01_lo_na = 1e9*(ideal_t01_lo - hap_lo + giap_lo)
-let i_t08_lo_na = -1e9*g3p_lo
-let i_t15_lo_na = 1e9*(ideal_t15_lo - hbm_lo + gibm_lo)
-let i_t01_hi_na = 1e9*(ideal_t01_hi - hap_hi + giap_hi)
-let i_t08_hi_na = -1e9*g3p_hi
-let i_t15_hi_na = 1e9*(ideal_t15_hi - hbm_hi + gibm_hi)
-let tap_error_t01_lo_pct = 100*(1e-9*i_t01_lo_na/ideal_t01_lo - 1)
-let tap_error_t08_lo_pct = 100*(1e-9*i_t08_lo_na/ideal_t08_lo - 1)
-let tap_error_t15_lo_pct = 100*(1e-9*i_t15_lo_na/ideal_t15_lo - 1)
-let tap_error_t01_hi_pct = 100*(1e-9*i_t01_hi_na/ideal_t01_hi - 1)
-let tap_error_t08_hi_pct = 100*(1e-9*i_t08_hi_na/ideal_t08_hi - 1)
-let tap_error_t15_hi_pct = 100*(1e-9*i_t15_hi_na/ideal_t15_hi - 1)
-
-let worst = vector(6)
-let worst[0] = tap_error_t01_lo_pct
-let worst[1] = tap_error_t08_lo_pct
-let worst[2] = tap_error_t15_lo_pct
-let worst[3] = tap_error_t01_hi_pct
-let worst[4] = tap_error_t08_hi_pct
-let worst[5] = tap_error_t15_hi_pct
-let tap_error_pct_max = vecmax(abs(worst))
-
-* mean tap error over Δt1
-* The unit current at the end of Δt1 sees only the part of the tap error that moves
-* within Δt1. The part that stays through Δt1 shifts the reference just as much and
-* shows only here.
-let tap_mean_t01_lo_mv = 1000*(v01_lo - 0.4375)
-let tap_mean_t08_lo_mv = 1000*(v08_lo - 0.7)
-let tap_mean_t15_lo_mv = 1000*(v15_lo - 0.9625)
-let tap_mean_t01_hi_mv = 1000*(v01_hi - 0.4375)
-let tap_mean_t08_hi_mv = 1000*(v08_hi - 0.7)
-let tap_mean_t15_hi_mv = 1000*(v15_hi - 0.9625)
-
-let worst = vector(6)
-let worst[0] = tap_mean_t01_lo_mv
-let worst[1] = tap_mean_t08_lo_mv
-let worst[2] = tap_mean_t15_lo_mv
-let worst[3] = tap_mean_t01_hi_mv
-let worst[4] = tap_mean_t08_hi_mv
-let worst[5] = tap_mean_t15_hi_mv
-let tap_mean_mv_max = vecmax(abs(worst))
-
-print i_t01_lo_na i_t08_lo_na i_t15_lo_na i_t01_hi_na i_t08_hi_na i_t15_hi_na
-print tap_error_t01_lo_pct tap_error_t08_lo_pct tap_error_t15_lo_pct
-print tap_error_t01_hi_pct tap_error_t08_hi_pct tap_error_t15_hi_pct
-print tap_error_pct_max
-print tap_mean_t01_lo_mv tap_mean_t08_lo_mv tap_mean_t15_lo_mv
-print tap_mean_t01_hi_mv tap_mean_t08_hi_mv tap_mean_t15_hi_mv
-print tap_mean_mv_max
 .endc
 
 .end

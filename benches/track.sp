@@ -75,47 +75,6 @@ meas tran held5 find v(hold) at=265n
 meas tran held6 find v(hold) at=305n
 meas tran held7 find v(hold) at=345n
 meas tran held8 find v(hold) at=385n
-
-* ideal sample and slew at the opening of the switch, frames 2 to 9
-let theta = 0.2 + pi/4*vector(8)
-let ideal = 0.7 + 0.3*sin(theta)
-let slew = 0.3*2*pi*12.28e6*cos(theta)*1e-9
-let held = vector(8)
-let held[0] = held1
-let held[1] = held2
-let held[2] = held3
-let held[3] = held4
-let held[4] = held5
-let held[5] = held6
-let held[6] = held7
-let held[7] = held8
-
-* fit held = offset + gain*ideal - gain*delay*slew
-* A constant delay is the RC of the source and the switch. It shifts every sample
-* in time alike, so it is fitted out together with gain and offset.
-let dx = ideal - mean(ideal)
-let ds = slew - mean(slew)
-let dy = held - mean(held)
-let sxx = mean(dx*dx)
-let sss = mean(ds*ds)
-let sxs = mean(dx*ds)
-let sxy = mean(dx*dy)
-let ssy = mean(ds*dy)
-let det = sxx*sss - sxs*sxs
-let gain = (sxy*sss - ssy*sxs)/det
-let slew_term = (ssy*sxx - sxy*sxs)/det
-let resid = dy - gain*dx - slew_term*ds
-let sampled_error_mv = 1000*vecmax(abs(resid))
-let delay_ps = -1000*slew_term/gain
-
-* straight line alone, for reference
-let gain_line = sxy/sxx
-let line_error_mv = 1000*vecmax(abs(dy - gain_line*dx))
-
-print sampled_error_mv
-print gain
-print delay_ps
-print line_error_mv
 .endc
 
 .end

@@ -35,6 +35,17 @@ def read_values(text, prefix):
     return found
 
 
+def read_required(text, names):
+    """{name: value} of the last 'name = number' line of every name; each one must be there."""
+    found = {}
+    for name in names:
+        values = read_values(text, name)
+        if name not in values:
+            raise MeasureError(f"no line '{name} = number'")
+        found[name] = values[name]
+    return found
+
+
 def numbered(values, prefix, first, last):
     """values[prefix<first> .. prefix<last>] as a list, two digits each; every one must be there."""
     names = [f"{prefix}{index:02d}" for index in range(first, last + 1)]
