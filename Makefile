@@ -55,7 +55,7 @@ linearity: setup rtl layout
 # each block's shortest bench at the crossings of the specification's ranges,
 # outside CI; the results are recorded in doc/crossings.md
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_cold_passives_fast ff_hot_passives_slow
-CROSSING_BENCHES := array taps boot comparator drivers ramp
+CROSSING_BENCHES := array taps boot comparator comparator_noise drivers ramp
 crossings: setup rtl layout
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  signoff sim crossings/rubato_crossings.toml $$bench --corner $$corner --samples 0; \

@@ -88,9 +88,9 @@ run yet).
 |---|---|
 | `ip/` | one block a file: ladder, track-and-hold, sigma array, input stage, bias, comparator, latch, drivers and the channel top |
 | `rtl/rubato_ctrl.sv` | 8-cycle sequencer, Gray-to-binary decoder |
-| `benches/` | ngspice decks of the channel (`ramp`, `linearity`, `startup`) and of the blocks (`array`, `unit`, `taps`, `track`, `boot`, `comparator`, `drivers`, and the drawn cells), the control include `ctrl.inc` with the drivers in `phases.inc`, and the bisection logic of the linearity bench |
+| `benches/` | ngspice decks of the channel (`ramp`, `linearity`, `startup`) and of the blocks (`array`, `unit`, `taps`, `track`, `boot`, `comparator`, `comparator_noise`, `drivers`, and the drawn cells), the control include `ctrl.inc` with the drivers in `phases.inc`, and the bisection logic of the linearity and comparator benches |
 | `layout/` | klayout.db script of the sigma array and the ladder, and the PNG snapshots |
-| `scripts/` | code errors, DNL, INL, missing codes and the window check (`measure.py`), array crossings (`crossings.py`), bootstrap stress (`boot_stress.py`) |
+| `scripts/` | code errors, DNL, INL, missing codes and the window check (`measure.py`), array crossings (`crossings.py`), bootstrap stress (`boot_stress.py`), tap errors (`tap_errors.py`), the track-and-hold fit (`track_fit.py`), comparator offset, decisions, settling and noise (`comparator_figures.py`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes |
 | `tests/` | unit tests of the measurements, with their cases |

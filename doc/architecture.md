@@ -173,7 +173,8 @@ linearity input moves in c7.
 | `unit` | half ratio at the array's steps, units against ideal gate steps |
 | `offset` | unit offset at taps 1, 8 and 15, spread under 0.1 LSB |
 | `taps` | tap error over the first interval |
-| `comparator` | residual, noise estimate, offset sigma by a bisection whose window cannot clip |
+| `comparator` | residual and offset sigma by a bisection whose window cannot clip, decisions, settling |
+| `comparator_noise` | noise estimate in the tracking state |
 | `track` | sampled error, peak terminal voltage of the bootstrap at fast_hot |
 | `ramp`, `linearity` | function, DNL, INL, offset sigma |
 | `startup` | power-up from rest |

@@ -114,9 +114,9 @@ to 4 sit at the top of the bisection window, at least 2.2 LSB high.
 | taps | unit current at the end of the first interval against ideal taps (%) | 1 | 0.59 | 0.41 | 0.63 |
 | taps | mean tap error over the first interval (mV) | 0.4 | 3.29 | 3.39 | 3.05 |
 | track | sampled error at Nyquist slew after gain, offset and delay (mV) | 2 | 0.35 | 0.75 | 0.35 |
-| comparator | residual offset, nominal devices (nA) | 1 | 0.005 | 0.005 | 0.005 |
-| comparator | noise, estimate (nA rms) | 5 | 4.38 | 3.69 | 5.20 |
-| comparator | offset sigma, 10 seeds (nA) | 1.5 | 13.5 | | |
+| comparator | residual offset, nominal devices (nA) | 1 | 1.72 | 0.04 | 0.04 |
+| comparator_noise | noise, estimate (nA rms) | 5 | 4.76 | 4.60 | 5.46 |
+| comparator | offset sigma, 10 seeds (nA) | 1.5 | 39.0 | | |
 | drivers | track switch open before the input switches close (ps) | 50 | 347 | 554 | 254 |
 | drivers | storage open before the mux crosses (ps) | 50 | 224 | 362 | 158 |
 
@@ -124,6 +124,10 @@ The limits of the block rows are the project's own, from the budgets of the
 plan and its review.
 
 The comparator's noise is an estimate: ngspice has no periodic noise analysis,
-so the bench takes the gate noise of the tracking state from `.noise` and refers
-it to the input through the storage gm.
+so `comparator_noise` takes the gate noise of the tracking state at the
+decision's line current from `.noise` and refers it to the input through the
+storage gm. The comparator figures come from one path on the control block's
+phases with the other four paths as load. Its bisection runs one round a
+conversion, so the comparator's memory of its previous decision enters each
+round (see the design notes).
 

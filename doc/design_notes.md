@@ -181,3 +181,46 @@ the first channel's ramp at tt reads every code right only with its own
 timing, the channel keeps its first input stage, comparator, drivers and
 control timing (first interval of one cycle) until the new stage works in the
 channel; the equal intervals and the new line hold are not in the channel yet.
+
+## Comparator offset search clipped on its window
+
+The first `comparator` bench bisected the offset in a window of 20 nA either
+way with 12 rounds. Over ten seeds at tt three results sat on the window's
+edge, so its 13.5 nA of sigma was only a lower bound. The search now runs in
+the bench logic (`benches/comparator_logic.sv`) over 327.68 nA either way with
+13 rounds, which leaves 0.08 nA, and `scripts/comparator_figures.py` refuses any
+result within one resolution of the edge.
+
+## Control block co-simulation serves one analysis
+
+Icarus runs inside ngspice as a library that can be started once in a process.
+A second analysis in the same deck (a `reset` and another `tran`, or an `op`
+after the transient) prints "This VVP simulation has already run and can not
+be reused", the d_cosim instance comes up with no ports, and signoff voids the
+run on the port-count warning. So everything that needs the control block goes
+into one transient: the bench logic wraps `rubato_ctrl` and sets the line
+difference of each conversion, as the linearity bench does for its input. The
+noise estimate needs an operating point in the tracking state, which the
+control block never has at time zero (it starts in reset with the mux open), so
+it moved to its own bench, `comparator_noise`, on fixed sources.
+
+## Control block unknown when the operating point converges
+
+With a reset that starts low and an operating point that converges, Icarus sees
+no falling edge on rst_n, the flops of the control block stay unknown and every
+phase reads 0. The first run of the new comparator bench at tt showed it (q
+never moved and the stored current was the whole source current), and so did a
+scratch deck holding only `rubato_ctrl`. The comparator bench now starts rst_n
+high and pulls it low at 0.5 ns. `benches/ctrl.inc` still starts it low; the
+benches that include it at present reach their operating point only through
+ngspice's transient fallback (taps at tt), where the control block does leave
+reset.
+
+## Noise estimate at the decision's line current
+
+The first bench took the noise operating point in the middle of c4, where its
+shaped line current was 394 nA. At the decision, the end of c4, the lines carry
+300 nA, which leaves more of the source current in the storage devices (0.75 uA
+at tt). At that point the estimate reads 4.76 nA at tt, 4.60 nA at slow_cold and
+5.46 nA at fast_hot (`comparator_noise`, schematic), against 4.38, 3.69 and
+5.20 nA before.
