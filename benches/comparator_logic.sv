@@ -7,6 +7,8 @@
 // bisection of the offset, halved by the decision that comes back at the end of
 // its strobe. After the last round the final bracket is played, low for one
 // clock cycle and then high, for the deck to read back.
+// The rounds run back to back, so the comparator's memory of the conversion
+// before (about 2.6 nA either way at tt) enters every round.
 
 module rubato_comparator_logic #(
     parameter int ROUNDS = 13

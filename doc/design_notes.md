@@ -224,3 +224,20 @@ shaped line current was 394 nA. At the decision, the end of c4, the lines carry
 at tt). At that point the estimate reads 4.76 nA at tt, 4.60 nA at slow_cold and
 5.46 nA at fast_hot (`comparator_noise`, schematic), against 4.38, 3.69 and
 5.20 nA before.
+
+## Comparator remembers its previous conversion
+
+With the wide window, ten seeds at tt gave an offset sigma of 39.0 nA
+(`comparator --samples 10`, schematic), and two pairs of results were equal to
+the last digit (+1.72 nA for the nominal devices and seed 9, -6.84 nA for seeds
+1 and 10). The bisection runs one round a conversion, and the comparator's
+threshold depends on the conversion before it. In a scratch copy of the bench
+at tt with nominal devices, where every round followed a conversion at -20 nA,
+the threshold came out at -2.60 nA, and after +20 nA at +2.60 nA. So the static
+offset there is 0.0 nA, and the memory of 2.6 nA each way makes the back-to-back
+rounds alternate once the bracket is narrower than about 5 nA, which ends the
+search two thirds of the way across that bracket (+1.72 nA from a bracket of 0
+to 2.56 nA). A result of the bench is therefore within about 2.6 nA of the
+offset, which leaves the 39 nA sigma standing but not the residual row at tt.
+Rounds primed by a fixed previous conversion of each sign would give the offset
+and the memory separately, at twice the run time.
