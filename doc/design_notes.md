@@ -241,3 +241,26 @@ to 2.56 nA). A result of the bench is therefore within about 2.6 nA of the
 offset, which leaves the 39 nA sigma standing but not the residual row at tt.
 Rounds primed by a fixed previous conversion of each sign would give the offset
 and the memory separately, at twice the run time.
+
+## Cascode mismatch leads the comparator offset
+
+To find the main term of the 39 nA sigma, we shifted the threshold of one
+device of the path by one sigma of its own (delvto, the kit's 3.9 and 2.2 mV um
+over the root of the area) in scratch copies of the bench at tt, each round
+following a conversion at -20 nA (threshold -2.60 nA with no shift). The change
+of the threshold for each device:
+
+| device | sigma (mV) | change (nA) |
+|---|---|---|
+| cascode XKL | 3.1 | +15.0 |
+| storage XML | 8.2 | -3.6 |
+| straight mux XSPL | 8.6 | -0.5 |
+| diode switch XSLN | 27.9 | +0.4 |
+| diode switch XSLP | 15.8 | +0.1 |
+| latch XIL, XNL, XPL | 15.3, 15.3, 8.6 | below 0.08 |
+
+With both sides of each pair drawn independently, the cascodes alone give about
+21 nA of sigma (4.8 nA per mV, as the plan's 4.7 nA per mV of the crossing
+kick) and the storage pair about 5 nA. Together the devices above account for
+about 22 of the 39 nA; the sources, the line hold, the crossed mux, the
+equalizer and the mobility and size mismatch were not tried.
