@@ -360,3 +360,86 @@ are within 1.5 mV and every conversion at tt reads right. The bench now
 releases reset there, and the datasheet asks for reset to be held that long
 after power-up. At slow_cold the bench still reads codes 2, 5 and 10 low, the
 same low readings that the ramp shows there.
+
+## Comparator offset search clipped on its window
+
+The first `comparator` bench bisected the offset in a window of 20 nA either
+way with 12 rounds. Over ten seeds at tt three results sat on the window's
+edge, so its 13.5 nA of sigma was only a lower bound. The search now runs in
+the bench logic (`benches/comparator_logic.sv`) over 327.68 nA either way with
+13 rounds, which leaves 0.08 nA, and `scripts/comparator_figures.py` refuses any
+result within one resolution of the edge.
+
+## Control block co-simulation serves one analysis
+
+Icarus runs inside ngspice as a library that can be started once in a process.
+A second analysis in the same deck (a `reset` and another `tran`, or an `op`
+after the transient) prints "This VVP simulation has already run and can not
+be reused", the d_cosim instance comes up with no ports, and signoff voids the
+run on the port-count warning. So everything that needs the control block goes
+into one transient: the bench logic wraps `rubato_ctrl` and sets the line
+difference of each conversion, as the linearity bench does for its input. The
+noise estimate needs an operating point in the tracking state, which the
+control block never has at time zero (it starts in reset with the mux open), so
+it moved to its own bench, `comparator_noise`, on fixed sources.
+
+## Control block unknown when the operating point converges
+
+With a reset that starts low and an operating point that converges, Icarus sees
+no falling edge on rst_n, the flops of the control block stay unknown and every
+phase reads 0. The first run of the new comparator bench at tt showed it (q
+never moved and the stored current was the whole source current), and so did a
+scratch deck holding only `rubato_ctrl`. The comparator bench now starts rst_n
+high and pulls it low at 0.5 ns. `benches/ctrl.inc` still starts it low; the
+benches that include it at present reach their operating point only through
+ngspice's transient fallback (taps at tt), where the control block does leave
+reset.
+
+## Noise estimate at the decision's line current
+
+The first bench took the noise operating point in the middle of c4, where its
+shaped line current was 394 nA. At the decision, the end of c4, the lines carry
+300 nA, which leaves more of the source current in the storage devices (0.75 uA
+at tt). At that point the estimate reads 4.76 nA at tt, 4.60 nA at slow_cold and
+5.46 nA at fast_hot (`comparator_noise`, schematic), against 4.38, 3.69 and
+5.20 nA before.
+
+## Comparator remembers its previous conversion
+
+With the wide window, ten seeds at tt gave an offset sigma of 39.0 nA
+(`comparator --samples 10`, schematic), and two pairs of results were equal to
+the last digit (+1.72 nA for the nominal devices and seed 9, -6.84 nA for seeds
+1 and 10). The bisection runs one round a conversion, and the comparator's
+threshold depends on the conversion before it. In a scratch copy of the bench
+at tt with nominal devices, where every round followed a conversion at -20 nA,
+the threshold came out at -2.60 nA, and after +20 nA at +2.60 nA. So the static
+offset there is 0.0 nA, and the memory of 2.6 nA each way makes the back-to-back
+rounds alternate once the bracket is narrower than about 5 nA, which ends the
+search two thirds of the way across that bracket (+1.72 nA from a bracket of 0
+to 2.56 nA). A result of the bench is therefore within about 2.6 nA of the
+offset, which leaves the 39 nA sigma standing but not the residual row at tt.
+Rounds primed by a fixed previous conversion of each sign would give the offset
+and the memory separately, at twice the run time.
+
+## Cascode mismatch leads the comparator offset
+
+To find the main term of the 39 nA sigma, we shifted the threshold of one
+device of the path by one sigma of its own (delvto, the kit's 3.9 and 2.2 mV um
+over the root of the area) in scratch copies of the bench at tt, each round
+following a conversion at -20 nA (threshold -2.60 nA with no shift). The change
+of the threshold for each device:
+
+| device | sigma (mV) | change (nA) |
+|---|---|---|
+| cascode XKL | 3.1 | +15.0 |
+| storage XML | 8.2 | -3.6 |
+| straight mux XSPL | 8.6 | -0.5 |
+| diode switch XSLN | 27.9 | +0.4 |
+| diode switch XSLP | 15.8 | +0.1 |
+| latch XIL, XNL, XPL | 15.3, 15.3, 8.6 | below 0.08 |
+
+With both sides of each pair drawn independently, the cascodes alone give about
+21 nA of sigma (4.8 nA per mV, as the plan's 4.7 nA per mV of the crossing
+kick) and the storage pair about 5 nA. Together the devices above account for
+about 22 of the 39 nA; the sources, the line hold, the crossed mux, the
+equalizer and the mobility and size mismatch were not tried.
