@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import boot_stress  # noqa: E402
+from postrun import figures  # noqa: E402
 
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "boot_stress.py"
 
@@ -29,9 +30,6 @@ def run(tmp_path, cell, wave_text):
     (tmp_path / "boot_waves.txt").write_text(wave_text)
     return subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
 
-
-def figures(output):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in output.splitlines() if "=" in line)}
 
 
 def test_peak_pair_and_forward_bias(tmp_path):

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import comparator_figures  # noqa: E402
 import measure  # noqa: E402
+from postrun import figures  # noqa: E402
 
 SCRIPT = ROOT / "scripts" / "comparator_figures.py"
 CASES = ROOT / "tests" / "cases"
@@ -20,9 +21,6 @@ UNIT = 0.01
 def run(path, mode="offset"):
     return subprocess.run([sys.executable, str(SCRIPT), mode, str(path)], capture_output=True, text=True, cwd=ROOT)
 
-
-def figures(output):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in output.splitlines() if "=" in line)}
 
 
 def test_known_case_file():

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import crossings  # noqa: E402
+from postrun import figures  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "crossings.py"
@@ -15,9 +16,6 @@ LSB = crossings.LSB
 def run(case):
     return subprocess.run([sys.executable, str(SCRIPT), str(CASES / case)], capture_output=True, text=True)
 
-
-def figures(output):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in output.splitlines())}
 
 
 def test_crossings_on_the_taps():

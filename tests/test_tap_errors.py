@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,17 +7,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
 import tap_errors  # noqa: E402
+from postrun import figures, run_script  # noqa: E402
 
-SCRIPT = ROOT / "scripts" / "tap_errors.py"
 CASES = ROOT / "tests" / "cases"
 
 
 def run(path):
-    return subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True, cwd=ROOT)
+    return run_script("tap_errors.py", path)
 
-
-def figures(output):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in output.splitlines() if "=" in line)}
 
 
 def known_values():
