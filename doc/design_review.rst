@@ -46,7 +46,7 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
      - With one LSB circuit the comparator noise is 0.5 to 1.2 LSB rms.
      - serious
      - The LSB is split into ha and hb; the comparator's storage devices run at about 0.7 uA with W/L 0.1 and 10 fF of cross coupling.
-     - ``comparator``: noise estimate from .noise of the tracking state, 4.4 nA rms at tt, 3.7 at slow_cold, 5.2 at fast_hot, each an estimate. Over 5 nA at fast_hot (open).
+     - ``comparator_noise``: noise estimate from .noise at the decision's line current, 4.76 nA rms at tt, 4.60 at slow_cold, 5.46 at fast_hot, each an estimate. Over 5 nA at fast_hot (open).
    * - B3
      - cap_cmim mismatch over a 0.048 Isat/LSB slope gives 5.3 to 5.7 mV of offset sigma at fast_hot.
      - serious
@@ -76,7 +76,7 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
      - When the mux crosses, each line moves from its cascode node to the other; 5 mV between the nodes sends charge into both comparator sides as regeneration starts.
      - serious
      - Open. In a scratch copy 5 mV in series with one cascode gate gave 24.9 nA of offset with 15 fF lines. Shorting the comparator sides for 2.5 ns after the crossing cut that to 2.6 nA, but by hand analysis it would undo the storage devices' own offset cancellation (their gates are coupled to the opposite side), so it was not adopted.
-     - ``comparator`` over ten seeds at tt: offset sigma 13.5 nA against 1.5 nA (open), and the offset rows of ``linearity``.
+     - ``comparator`` over ten seeds at tt, on the control block's phases with a window that cannot clip: offset sigma 39.0 nA against 1.5 nA (open; the earlier 13.5 nA came from a window that clipped three seeds), and the offset rows of ``linearity``.
    * - R3-1
      - A one-cycle first interval doubles the reset memory of the bottom taps at slow_cold: about 0.57 LSB at tap 1 with Vth near 0.5 V (review of the changed timing, hand model).
      - serious
@@ -110,12 +110,12 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
    * - R4-1
      - An nMOS follower clamp with its gate at vdda leaves a line at 0.61 V at ss, -20 C, 1.08 V (0.82 V at tt) against a decision level of about vdda - 0.27 V, so the drain step returns with the opposite sign.
      - serious
-     - The clamp was dropped before it was built. The lines are tied to vdda for the first half of each interval (ph_hold in the first half of c1 and of c3), so the drain history is the same in both intervals, and a series switch opens each line from its cascode meanwhile.
+     - The clamp was dropped before it was built. The plan ties the lines to vdda for the first half of each interval, so that the drain history is the same in both intervals. That control block did not convert with the first input stage, so the channel still holds its lines at vdda in the first interval only (open, ``line-hold`` in ``signoff/pending``).
      - ``array`` (crossings of the whole array with ideal lines that follow the hold) at the three corners.
    * - R4-2
      - The unit that sets a crossing does not step and carries about 7% less than half of a saturated unit at tt; 4-LSB and 8-LSB saturated units differ by 6 to 8%; up to 0.4 LSB of DNL at nominal devices.
      - serious
-     - The array is sized against a bench that finds all 15 crossings (M1 size, half-unit levels, edge units).
+     - Open. The ``array`` bench finds all 15 crossings; the array as committed spreads them 0.43 LSB at tt, 1.42 at slow_cold and 0.66 at fast_hot.
      - ``array``: row ``unit_offset_spread``, 0.1 LSB at every corner.
    * - R4-3
      - At the hold release a line with 2 to 2.5 saturated units draws 1.6 to 2 uA against I_B = 1 uA at 85 C, and the cascode cuts off.
@@ -125,7 +125,7 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
    * - R4-4
      - The cascode drains move at the crossing by the difference between the comparator sides; the storage pair and the cascodes give about 11 nA of offset sigma against 2 nA.
      - moderate
-     - Each swapped node is sized against its charge; the storage pair is budgeted in ``doc/comparator_offset.md``.
+     - Open. One-sigma threshold shifts of each device of the comparator path are in ``doc/design_notes.md`` (Cascode mismatch leads the comparator offset); the cascode pair alone gives about 21 nA.
      - ``comparator`` over ten seeds at tt, row ``comparator_offset_sigma``.
    * - R4-5
      - The mux is neither straight nor crossed from c7 to the middle of c3, the comparator has no reset phase, and the latch strobe shares its edge with the gates stepping back to their taps.
@@ -140,7 +140,7 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
    * - R4-7
      - The reset term at tap 1, slow_cold, is about 2 mV with a 10 ns first interval, so the 12 mV measured before has another cause.
      - minor
-     - Measured again with equal intervals.
+     - Open. Equal intervals are not in the channel yet.
      - ``array`` at slow_cold.
    * - R4-8
      - The ladder's slowest mode with 1 pF on every tap is about 49 ns, so the gate kicks at c7 leave about 1 mV in the next first interval.
