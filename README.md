@@ -23,20 +23,25 @@ clk 200 MHz ─► rubato_ctrl (SystemVerilog) ─► rubato_drivers ─► T/H,
 
 ## Results
 
-Figures from `signoff run signoff/rubato.toml` on the schematics (no layout
-is drawn yet), nominal devices unless the row says seeds. The full table of
-every row and corner is `build/signoff/rubato/spec/table.md` after `make test`.
+Figures from one whole CI run (`.ci/run` in a clean clone, 96 minutes on 8
+cores) on the schematics, nominal devices unless the row says seeds. The drawn
+array and ladder are not yet in the channel benches. The full table of every
+row and corner is `build/signoff/rubato/spec/table.md` after `make test`.
 
 | figure | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| ramp code errors (18 conversions) | 0 | 0 | 12 | 1 | met at tt, open at the corners |
-| DNL, worst (LSB) | 0.5 | 0.76 | 1.93 | 0.85 | open |
-| INL, worst, end points (LSB) | 0.6 | 0.42 | 1.48 | 0.55 | open at slow_cold |
-| missing codes | 0 | 0 | 2 | 0 | open at slow_cold |
-| offset sigma of a transition, 10 seeds (mV) | 6 | | 32 | 41 | open |
-| power, vdda and ladder (uW) | 300 | 74.3 | 57.7 | 96.4 | met (row at tt) |
-| DNL at 50 MS/s, stretch (LSB) | 0.5 | 1.76 | | | printed only |
+| ramp code errors (18 conversions) | 0 | 0 | 11 | 3 | met at tt, open at the corners |
+| start-up code errors (6 conversions after reset) | 0 | 0 | 3 | 0 | open at slow_cold |
+| DNL, worst (LSB) | 0.5 | 0.88 | no figure | 0.85 | open |
+| INL, worst, end points (LSB) | 0.6 | 0.51 | no figure | 0.52 | open at slow_cold |
+| missing codes | 0 | 0 | no figure | 0 | open at slow_cold |
+| offset sigma of a transition, 10 seeds (mV) | 6 | | no figure | 47 (8 seeds) | open |
+| power, vdda and ladder (uW) | 300 | 82.4 | | | met (row at tt) |
+| DNL at 50 MS/s, stretch (LSB) | 0.5 | 1.48 | | | printed only |
 | SNDR near Nyquist, model (dB) | 23 | | | | model not built |
+
+"No figure" means that the linearity bisection ended transitions on its
+window's edge (transitions 1 to 4 at slow_cold), which the measurement refuses.
 
 Corners: tt is typical at 1.2 V and 27 C, slow_cold is ss at 1.08 V and -20 C,
 fast_hot is ff at 1.32 V and 85 C.
@@ -53,8 +58,9 @@ shared the machine with other runs, so their times are approximate). The time
 is all in the transient of the channel, which has 474 transistors (112 of them
 in the drivers and 155 in the array) evaluated with the PSP models. A whole
 `signoff run` makes 24 linearity runs (three corners, ten seeds at each of
-slow_cold and fast_hot, the 50 MS/s stretch), so CI misses its 30 minutes by
-a wide margin; the last CI run's time is in the Results section above.
+slow_cold and fast_hot, the 50 MS/s stretch), and the whole CI run took 96
+minutes on 8 cores against an aim of 30, with each linearity run at 1,576 to
+1,818 s of analysis while eight shared the machine.
 
 ## What it needs
 
@@ -77,7 +83,7 @@ The main job, the typical-corner ramp of the whole channel:
     make ramp
 
 The tests (measurement unit tests, then `signoff run` on every configuration,
-about an hour on 8 cores):
+about 96 minutes on 8 cores):
 
     make test
 

@@ -87,23 +87,27 @@ code[3:0] and valid.
 ## Results
 
 All figures are simulations of the schematics (the drawn array and ladder are
-not yet in the channel benches) from one
-`signoff run signoff/rubato.toml`; nominal devices unless a row says seeds.
-Unmet rows are listed with their reasons in `signoff/pending`.
+not yet in the channel benches) from one whole CI run (`make test`, the
+`signoff run` of `signoff/rubato.toml`); nominal devices unless a row says
+seeds. Unmet rows are listed with their reasons in `signoff/pending`. "No
+figure" means that the linearity bisection ended transitions on its window's
+edge, which the measurement refuses.
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| ramp code errors, 16 code centres and 0.38 V, 1.02 V | 0 | 0 | 12 | 1 |
-| DNL, worst (LSB) | 0.5 | 0.76 | 1.93 | 0.85 |
-| INL, worst, end points (LSB) | 0.6 | 0.42 | 1.48 | 0.55 |
-| missing codes | 0 | 0 | 2 | 0 |
-| offset sigma, worst transition, 10 seeds (mV) | 6 | | 32 | 41 |
-| power, vdda and ladder (uW) | 300 | 74.3 | 57.7 | 96.4 |
+| ramp code errors, 16 code centres and 0.38 V, 1.02 V | 0 | 0 | 11 | 3 |
+| start-up code errors, 6 conversions after reset | 0 | 0 | 3 | 0 |
+| DNL, worst (LSB) | 0.5 | 0.88 | no figure | 0.85 |
+| INL, worst, end points (LSB) | 0.6 | 0.51 | no figure | 0.52 |
+| missing codes | 0 | 0 | no figure | 0 |
+| offset sigma, worst transition, 10 seeds (mV) | 6 | | no figure | 47 (8 seeds) |
+| power, vdda and ladder (uW) | 300 | 82.4 | | |
 
 ![Transition levels less their taps, linearity runs at the three corners](transitions.png)
 
 The plot is made by `scripts/plot_transitions.py` from the three nominal
-linearity runs. At tt the transitions of the circuits whose lines carry a single
+linearity runs of the first channel (first track-and-hold, reltol 1e-3); it has
+not been made again. At tt the transitions of the circuits whose lines carry a single
 unit each at the crossing (1 to 4, 8 and 12) sit 0.3 to 0.5 LSB high, and the
 others sit within 0.2 LSB. Transition 8 lies within 0.2 mV of the centre of code 8
 in the linearity run, where the input before each conversion is another
@@ -114,15 +118,17 @@ to 4 sit at the top of the bisection window, at least 2.2 LSB high.
 
 | bench | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| unit | twice a half unit against a full unit, saturated (%) | 2 | 1.84 | 1.69 | 5.64 |
-| unit | units 2 and 10 at vin = 1.0 V against ideal steps (%) | 1 | 0.40 | 0.48 | 1.19 |
-| taps | unit current at the end of the first interval against ideal taps (%) | 1 | 0.59 | 0.41 | 0.63 |
-| taps | mean tap error over the first interval (mV) | 0.4 | 3.29 | 3.39 | 3.05 |
-| track | sampled error at Nyquist slew after gain, offset and delay (mV) | 2 | 0.35 | 0.75 | 0.35 |
+| unit | twice a half unit against a full unit, saturated (%) | 2 | 4.22 | 4.21 | 8.32 |
+| unit | units 2 and 10 at vin = 1.0 V against ideal steps (%) | 1 | 0.23 | 0.07 | 1.20 |
+| taps | unit current at the end of the first interval against ideal taps (%) | 1 | no operating point | 0.24 | 0.45 |
+| taps | mean tap error over the first interval (mV) | 0.4 | no operating point | 3.11 | 3.20 |
+| track | sampled error at Nyquist slew after gain, offset and delay (mV) | 2 | 0.89 | 1.04 | 0.78 |
+| boot | peak across a bootstrap device, over the supply | 1 | 1.14 | 1.33 | 1.04 |
+| boot | forward bias of a bootstrap junction (mV) | 0 | 23.7 | 32.5 | 24.1 |
 | comparator | residual offset, nominal devices (nA) | 1 | 1.72 | 0.04 | 0.04 |
 | comparator_noise | noise, estimate (nA rms) | 5 | 4.76 | 4.60 | 5.46 |
 | comparator | offset sigma, 10 seeds (nA) | 1.5 | 39.0 | | |
-| drivers | track switch open before the input switches close (ps) | 50 | 347 | 554 | 254 |
+| drivers | track switch open before the input switches close (ps) | 50 | 403 | 639 | 298 |
 | drivers | storage open before the mux crosses (ps) | 50 | 224 | 362 | 158 |
 
 The limits of the block rows are the project's own, from the budgets of the

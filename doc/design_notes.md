@@ -443,3 +443,17 @@ With both sides of each pair drawn independently, the cascodes alone give about
 kick) and the storage pair about 5 nA. Together the devices above account for
 about 22 of the 39 nA; the sources, the line hold, the crossed mux, the
 equalizer and the mobility and size mismatch were not tried.
+
+## Taps bench without an operating point at tt
+
+With the repaired track-and-hold, the reset drivers for the drawn row and the
+taps bench's measurements in a post script, the `taps` bench finds no
+operating point at tt (dynamic and true gmin stepping and source stepping all
+fail), so the whole CI run gave its two rows no figure at tt. slow_cold and
+fast_hot still solve and read 0.24 and 0.45 % of unit current error and 3.11
+and 3.20 mV of mean tap error. Starting from rest with the ladder taps at
+their levels, as the array and channel benches do, is not a fix here: at
+conversion 4 that run read 15 to 28 mV of mean tap error and 1.2 to 1.6 % of
+current error (three corners), so the circuit has not reached the state that
+the bench means to measure by then. Which node holds the memory is not found
+yet; until it is, the bench keeps its operating point and the rows stay open.
