@@ -18,7 +18,8 @@ outside CI, at four more corners (`crossings/rubato_crossings.toml`,
 Every figure is from the schematic, nominal devices, with the channel as
 committed when the crossings were run (first input stage, track-and-hold,
 ladder and timing). The sign-off corners are given beside them for
-comparison, from `signoff sim` runs of the same tree.
+comparison, from `signoff sim` runs of that tree at those corners, before the
+repaired track-and-hold went into the channel.
 
 | bench, figure | limit | ss_cold_high | ff_hot_low | ss_cold_passives_fast | ff_hot_passives_slow | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
