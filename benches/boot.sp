@@ -48,7 +48,7 @@ Vham ham 0 {vline}
 Vhbp hbp 0 {vline}
 Vhbm hbm 0 {vline}
 
-.ic v(t1)=0.4375 v(t2)=0.4750 v(t3)=0.5125 v(t4)=0.5500 v(t5)=0.5875 v(t6)=0.6250 v(t7)=0.6625 v(t8)=0.7000 v(t9)=0.7375 v(t10)=0.7750 v(t11)=0.8125 v(t12)=0.8500 v(t13)=0.8875 v(t14)=0.9250 v(t15)=0.9625
+.ic v(xlad.xc1.1)=0.4375 v(xlad.xc2.1)=0.4750 v(xlad.xc3.1)=0.5125 v(xlad.xc4.1)=0.5500 v(xlad.xc5.1)=0.5875 v(xlad.xc6.1)=0.6250 v(xlad.xc7.1)=0.6625 v(xlad.xc8.1)=0.7000 v(xlad.xc9.1)=0.7375 v(xlad.xc10.1)=0.7750 v(xlad.xc11.1)=0.8125 v(xlad.xc12.1)=0.8500 v(xlad.xc13.1)=0.8875 v(xlad.xc14.1)=0.9250 v(xlad.xc15.1)=0.9625
 
 .control
 set num_threads=1

@@ -17,8 +17,8 @@ Vdda vdda 0 {vdd}
 Vrefh vrefh 0 1.0
 Vrefl vrefl 0 0.4
 
-* input: 0.4 V in conversions 0 to 3, 1.0 V from conversion 4 on
-Vsig sig 0 PWL(0 0.4 {t0+4*frame-tclk} 0.4 {t0+4*frame-tclk+edge} 1.0)
+* input: 0.4 V in conversions 0 to 7, 1.0 V from conversion 8 on
+Vsig sig 0 PWL(0 0.4 {t0+8*frame-tclk} 0.4 {t0+8*frame-tclk+edge} 1.0)
 Rsrc sig vin 500
 Rsrci sig vini 500
 
@@ -107,18 +107,25 @@ XU15 gu15 ti15 holdi rst tap_n tap_p in_n in_p vdda 0 rubato_sigma_full
 Vgu1 gu1 line 0
 Vgu15 gu15 line 0
 
-.param tend={t0+8*frame+3*tclk}
-.param tlo={t0+4*frame+3*tclk-50p} thi={t0+8*frame+3*tclk-50p}
-.param tlo_start={t0+4*frame+tclk} thi_start={t0+8*frame+tclk}
+.param tend={t0+16*frame+3*tclk}
+.param tlo={t0+8*frame+3*tclk-50p} thi={t0+16*frame+3*tclk-50p}
+.param tlo_start={t0+8*frame+tclk} thi_start={t0+16*frame+tclk}
 .csparam tlo={tlo} thi={thi} tlo_start={tlo_start} thi_start={thi_start}
-.tran 10p {tend} 0 100p
+
+* The operating point fails at tt, so the run starts from rest with the tap
+* capacitors charged to their levels. The initial condition goes on the
+* capacitor's own node inside cap_cmim, behind its 55 mohm, because one on the
+* tap itself is overridden by the uncharged capacitor. Eight conversions at
+* each input bring the taps within 0.01 mV of their periodic state at tt.
+.ic v(xlad.xc1.1)=0.4375 v(xlad.xc2.1)=0.4750 v(xlad.xc3.1)=0.5125 v(xlad.xc4.1)=0.5500 v(xlad.xc5.1)=0.5875 v(xlad.xc6.1)=0.6250 v(xlad.xc7.1)=0.6625 v(xlad.xc8.1)=0.7000 v(xlad.xc9.1)=0.7375 v(xlad.xc10.1)=0.7750 v(xlad.xc11.1)=0.8125 v(xlad.xc12.1)=0.8500 v(xlad.xc13.1)=0.8875 v(xlad.xc14.1)=0.9250 v(xlad.xc15.1)=0.9625
+.tran 10p {tend} 0 100p uic
 
 .control
 set num_threads=1
 save v(t1) v(t8) v(t15) i(Vg3p) i(Vhap) i(Vhbm) i(Vgi3p) i(Vgiap) i(Vgibm) i(Vgu1) i(Vgu15)
 run
 
-* end of the first interval in conversion 4 (after 0.4 V) and conversion 8 (after 1.0 V)
+* end of the first interval in conversion 8 (after 0.4 V) and conversion 16 (after 1.0 V)
 meas tran g3p_lo find i(Vg3p) at=$&tlo
 meas tran hap_lo find i(Vhap) at=$&tlo
 meas tran hbm_lo find i(Vhbm) at=$&tlo

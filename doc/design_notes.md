@@ -81,7 +81,8 @@ track switch went from 16 um to 8 um; the hold now sits 4 mV above the input at
 At slow_cold, and once at tt, the operating point of the channel failed through
 gmin and source stepping and then the transient fallback, with 'timestep too
 small' at the input node. The channel benches now start from rest (uic) with
-the ladder taps set by .ic, and reset runs for the first conversion.
+the tap capacitors charged by .ic (see below), and reset runs for the first
+conversion.
 
 ## Bisection stepped twice a conversion
 
@@ -389,11 +390,11 @@ With a reset that starts low and an operating point that converges, Icarus sees
 no falling edge on rst_n, the flops of the control block stay unknown and every
 phase reads 0. The first run of the new comparator bench at tt showed it (q
 never moved and the stored current was the whole source current), and so did a
-scratch deck holding only `rubato_ctrl`. The comparator bench now starts rst_n
-high and pulls it low at 0.5 ns. `benches/ctrl.inc` still starts it low; the
-benches that include it at present reach their operating point only through
-ngspice's transient fallback (taps at tt), where the control block does leave
-reset.
+scratch deck holding only `rubato_ctrl`. The comparator bench, and now
+`benches/ctrl.inc` for every block bench, start rst_n high and pull it low at
+0.5 ns, and the phase bridges drive an unknown level as 0 V instead of their
+0.5 V default, so no driver idles half on before reset. The `unit` bench at tt
+read the same figures with this change (half ratio 4.22 %, tap 2 at 0.23 %).
 
 ## Noise estimate at the decision's line current
 
@@ -444,16 +445,26 @@ kick) and the storage pair about 5 nA. Together the devices above account for
 about 22 of the 39 nA; the sources, the line hold, the crossed mux, the
 equalizer and the mobility and size mismatch were not tried.
 
-## Taps bench without an operating point at tt
+## Tap capacitors started uncharged
 
-With the repaired track-and-hold, the reset drivers for the drawn row and the
-taps bench's measurements in a post script, the `taps` bench finds no
-operating point at tt (dynamic and true gmin stepping and source stepping all
-fail), so the whole CI run gave its two rows no figure at tt. slow_cold and
-fast_hot still solve and read 0.24 and 0.45 % of unit current error and 3.11
-and 3.20 mV of mean tap error. Starting from rest with the ladder taps at
-their levels, as the array and channel benches do, is not a fix here: at
-conversion 4 that run read 15 to 28 mV of mean tap error and 1.2 to 1.6 % of
-current error (three corners), so the circuit has not reached the state that
-the bench means to measure by then. Which node holds the memory is not found
-yet; until it is, the bench keeps its operating point and the rows stay open.
+The taps bench has no operating point at tt (dynamic and true gmin stepping
+and source stepping all fail), so the last whole CI run gave its two rows no
+figure there. An earlier try started it from rest with `.ic` on the taps, as
+the channel benches did, and read 15 to 28 mV of mean tap error at conversion
+4. Saving the taps of that run showed why: the taps started at 7 to 16 mV, not
+at their levels. cap_cmim is a subcircuit with 55 mohm in series with its
+capacitor, so `.ic` set the tap, the uncharged capacitor behind the resistor
+pulled it to 0 at the first step, and the ladder then recharged with a time
+constant of about 50 ns (tap 8 was 144 mV low in conversion 1, 15 mV low in
+conversion 4). With the initial condition on the capacitor's own node
+(`xc1.1`), tap 8 starts at its level and reaches its periodic state by the
+sixth conversion (scratch copy of the taps bench at tt, 16 conversions).
+
+The same `.ic` sat in `ramp`, `linearity`, `track` and `boot`, on the same
+ladder, so the first four or five conversions of the channel benches ran on
+taps that were still recharging, among them the first bisection round of
+transitions 1 to 4 (not simulated separately). All five benches
+now set the capacitor nodes. The taps bench starts from rest, holds each input
+for eight conversions and reads conversions 8 and 16 (tt: 0.36 % and 3.22 mV,
+against 3.11 to 3.20 mV from the operating point at slow_cold and fast_hot
+before). The ramp at tt still reads every code right (80.8 uW against 82.4).
