@@ -58,10 +58,12 @@ its devices and forward-biases a junction at every crossing, as at every
 sign-off corner. The drivers keep their order with at least 159 ps of margin.
 
 The taps bench found no operating point at ss, -20 C, 1.32 V (gmin and source
-stepping both failed), so it gave no figure there. The array bench had the same
-failure at this corner and at slow_cold, and now starts from rest with `uic`
-(see `doc/design_notes.md`); the taps bench has not been changed yet and is
-listed in `signoff/pending`.
+stepping both failed), so it gave no figure there in this run. It now starts
+from rest with its tap capacitors charged and reads conversions 8 and 16 (see
+`doc/design_notes.md`, Tap capacitors started uncharged). Run again at
+ss_cold_high that way, it reads 0.375 % of unit current error and 3.59 mV of
+mean tap error, against 0.36 %, 0.25 %, 0.45 % and 3.22, 3.33, 3.25 mV at tt,
+slow_cold and fast_hot from the same bench.
 
 None of the crossings is a sign-off row. Every failing figure above has its
 row at the sign-off corners in `signoff/pending`, so no new row was added; the
