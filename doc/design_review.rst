@@ -41,7 +41,7 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
      - M1 takes its channel charge from the tap at reset and returns it early in the first interval; the reference moves 1.1 to 3.4 LSB.
      - serious
      - M1 is 0.25 um2 of gate (two 0.5/0.25 um slices) and every tap has 1 pF. The half units step to vrefh instead of tap 8.
-     - ``taps``: unit current at the end of the first interval on the ladder against ideal taps, 0.59% at tt, 0.41% at slow_cold, 0.63% at fast_hot against 1%; the mean tap error over the interval is 3.3, 3.4 and 3.1 mV against 0.4 mV (open). The mean tap error over the interval misses its 0.4 mV budget (open).
+     - ``taps`` (started from rest, eight conversions at each input): unit current at the end of the first interval on the ladder against ideal taps, 0.36% at tt, 0.25% at slow_cold, 0.45% at fast_hot against 1% (met); the mean tap error over the interval is 3.22, 3.33 and 3.25 mV against 0.4 mV (open).
    * - B2
      - With one LSB circuit the comparator noise is 0.5 to 1.2 LSB rms.
      - serious

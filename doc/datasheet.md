@@ -120,8 +120,8 @@ to 4 sit at the top of the bisection window, at least 2.2 LSB high.
 |---|---|---|---|---|---|
 | unit | twice a half unit against a full unit, saturated (%) | 2 | 4.22 | 4.21 | 8.32 |
 | unit | units 2 and 10 at vin = 1.0 V against ideal steps (%) | 1 | 0.23 | 0.07 | 1.20 |
-| taps | unit current at the end of the first interval against ideal taps (%) | 1 | no operating point | 0.24 | 0.45 |
-| taps | mean tap error over the first interval (mV) | 0.4 | no operating point | 3.11 | 3.20 |
+| taps | unit current at the end of the first interval against ideal taps (%) | 1 | 0.36 | 0.25 | 0.45 |
+| taps | mean tap error over the first interval (mV) | 0.4 | 3.22 | 3.33 | 3.25 |
 | track | sampled error at Nyquist slew after gain, offset and delay (mV) | 2 | 0.89 | 1.04 | 0.78 |
 | boot | peak across a bootstrap device, over the supply | 1 | 1.14 | 1.33 | 1.04 |
 | boot | forward bias of a bootstrap junction (mV) | 0 | 23.7 | 32.5 | 24.1 |
