@@ -47,7 +47,7 @@ Vg1 g1 0 0
 Vha ha 0 0
 Vhb hb 0 0
 XDRV vdda 0 ph_track ph_rst ph_hold ph_sel ph_trk ph_intg ph_lat
-+ trk_n trk_p rst tap_n tap_p in_n in_p hold_p str_p crs_p dio dio_b lat lat_b
++ trk_n trk_p rst tap_n tap_p in_n in_p hold_p str_p crs_p dio dio_b lat lat_b detach
 + rubato_drivers
 
 * loads of the driver outputs that the array does not take, from the drivers' own sizing

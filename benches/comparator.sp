@@ -58,7 +58,7 @@ Bdelta delta_na 0 V='0.01*(v(w0) + 2*v(w1) + 4*v(w2) + 8*v(w3) + 16*v(w4) + 32*v
 
 * phase drivers
 XDRV vdda 0 ph_track ph_rst ph_hold ph_sel ph_trk ph_intg ph_lat
-+ trk_n trk_p rst tap_n tap_p in_n in_p hold_p str_p crs_p dio dio_b lat lat_b
++ trk_n trk_p rst tap_n tap_p in_n in_p hold_p str_p crs_p dio dio_b lat lat_b detach
 + rubato_drivers
 
 * gates of the array and the track-and-hold on the other driver outputs
@@ -80,7 +80,7 @@ Blp linep 0 I='sink(time, 1e-9*v(delta_na), v(flat))'
 Blm linem 0 I='sink(time, -1e-9*v(delta_na), v(flat))'
 Clp linep 0 15f
 Clm linem 0 15f
-XI vdda vssa linep linem hold_p str_p crs_p vbp vcas outl_s outr_s rubato_input_stage
+XI vdda vssa linep linem hold_p detach str_p crs_p vbp vcas outl_s outr_s rubato_input_stage
 Vsl outl_s outl 0
 Vsr outr_s outr 0
 XC vdda vssa outl outr dio dio_b rubato_comparator
@@ -89,20 +89,20 @@ Cq q 0 5f
 
 * The other four paths of the channel load the same phase lines. Their lines
 * differ by 100 nA, two each way, so that their latches decide firmly.
-.subckt load_path vdda vssa hold_p str_p crs_p vbp vcas dio dio_b lat lat_b d=100n
+.subckt load_path vdda vssa hold_p detach str_p crs_p vbp vcas dio dio_b lat lat_b d=100n
 Blp linep 0 I='sink(time, d, 0)'
 Blm linem 0 I='sink(time, -d, 0)'
 Clp linep 0 15f
 Clm linem 0 15f
-XI vdda vssa linep linem hold_p str_p crs_p vbp vcas outl outr rubato_input_stage
+XI vdda vssa linep linem hold_p detach str_p crs_p vbp vcas outl outr rubato_input_stage
 XC vdda vssa outl outr dio dio_b rubato_comparator
 XL vdda vssa outl outr lat lat_b q rubato_latch
 Cq q 0 5f
 .ends load_path
-XP1 vdda vssa hold_p str_p crs_p vbp vcas dio dio_b lat lat_b load_path d=100n
-XP2 vdda vssa hold_p str_p crs_p vbp vcas dio dio_b lat lat_b load_path d=-100n
-XP3 vdda vssa hold_p str_p crs_p vbp vcas dio dio_b lat lat_b load_path d=100n
-XP4 vdda vssa hold_p str_p crs_p vbp vcas dio dio_b lat lat_b load_path d=-100n
+XP1 vdda vssa hold_p detach str_p crs_p vbp vcas dio dio_b lat lat_b load_path d=100n
+XP2 vdda vssa hold_p detach str_p crs_p vbp vcas dio dio_b lat lat_b load_path d=-100n
+XP3 vdda vssa hold_p detach str_p crs_p vbp vcas dio dio_b lat lat_b load_path d=100n
+XP4 vdda vssa hold_p detach str_p crs_p vbp vcas dio dio_b lat lat_b load_path d=-100n
 
 * Conversion k decides when the storage opens at t0 + k*frame + 5*tclk and is
 * strobed in its c7, up to t0 + (k+1)*frame. q reads high for a positive

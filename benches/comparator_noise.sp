@@ -11,11 +11,12 @@ Vdd vdda 0 {vdd}
 Vss vssa 0 0
 
 * Phases on fixed sources, set to the tracking state at the decision: lines
-* released, straight mux on, crossed mux off, storage diodes on, strobe off,
+* released and attached, straight mux on, crossed mux off, storage diodes on, strobe off,
 * icom on both lines. This stays apart from the comparator bench because the
 * control block there starts in reset with the mux open, and its Icarus
 * co-simulation can take part in one analysis only.
 Vhold hold_p 0 {vdd}
+Vdetach detach 0 0
 Vstr str_p 0 0
 Vcrs crs_p 0 {vdd}
 Vdio dio 0 {vdd}
@@ -34,7 +35,7 @@ Inoise linep 0 dc 0 ac 1
 XB vdda vssa vbp vcas rubato_bias
 XWB vbp vssa cparasitic c=15f
 XWC vcas vssa cparasitic c=15f
-XI vdda vssa linep linem hold_p str_p crs_p vbp vcas outl outr rubato_input_stage
+XI vdda vssa linep linem hold_p detach str_p crs_p vbp vcas outl outr rubato_input_stage
 XC vdda vssa outl outr dio dio_b rubato_comparator
 XL vdda vssa outl outr lat lat_b q rubato_latch
 Cq q 0 5f

@@ -25,7 +25,7 @@ Rintg intg_src ph_intg 100
 Rlat lat_src ph_lat 100
 
 Xdrivers vdda vssa ph_track ph_rst ph_hold ph_sel ph_trk ph_intg ph_lat
-+ trk_n trk_p rst tap_n tap_p in_n in_p hold_p str_p crs_p dio dio_b lat lat_b rubato_drivers
++ trk_n trk_p rst tap_n tap_p in_n in_p hold_p str_p crs_p dio dio_b lat lat_b detach rubato_drivers
 
 * Next-stage loads. Those of the array are the charge that each line takes
 * from its driver over one edge, divided by the supply, with the extracted
@@ -38,15 +38,16 @@ Ctap_p tap_p 0 85f
 Cin_n in_n 0 110f
 Cin_p in_p 0 105f
 Chold_p hold_p 0 15f
-Cstr_p str_p 0 20f
-Ccrs_p crs_p 0 20f
+Cstr_p str_p 0 30f
+Ccrs_p crs_p 0 30f
+Cdetach detach 0 15f
 Cdio dio 0 10f
 Cdio_b dio_b 0 10f
 Clat lat 0 20f
 Clat_b lat_b 0 20f
 
 .tran 5p {3*frame}
-.save trk_n trk_p rst tap_n tap_p in_n in_p hold_p str_p crs_p dio dio_b lat lat_b i(Vdda)
+.save trk_n trk_p rst tap_n tap_p in_n in_p hold_p str_p crs_p dio dio_b lat lat_b detach i(Vdda)
 
 * 10-90 edges in the second frame
 .param lo={0.1*vdd} hi={0.9*vdd} mid={0.5*vdd}
@@ -114,6 +115,11 @@ Clat_b lat_b 0 20f
 .meas tran str_off WHEN v(str_p)={mid} RISE=1 TD={frame+4*tclk}
 .meas tran gap_dio_crs_ps param='1e12*(crs_on-dio_off)'
 .meas tran gap_str_crs_ps param='1e12*(crs_on-str_off)'
+
+* the series switches close only once the line hold is open
+.meas tran hold_off WHEN v(hold_p)={mid} RISE=1 TD={frame}
+.meas tran detach_off WHEN v(detach)={mid} FALL=1 TD={frame}
+.meas tran gap_hold_detach_ps param='1e12*(detach_off-hold_off)'
 
 * dio must stay low while ph_intg hands over to ph_lat
 .meas tran dio_handover_v MAX v(dio) FROM={frame+7*tclk-0.5n} TO={frame+7*tclk+1n}

@@ -32,7 +32,7 @@ Vhb hb 0 0
 * The drivers carry two arrays and two track switches here, one more of each
 * than in the channel, so their edges are slower.
 XDRV vdda 0 ph_track ph_rst ph_hold ph_sel ph_trk ph_intg ph_lat
-+ trk_n trk_p rst tap_n tap_p in_n in_p hold_p str_p crs_p dio dio_b lat lat_b
++ trk_n trk_p rst tap_n tap_p in_n in_p hold_p str_p crs_p dio dio_b lat lat_b detach
 + rubato_drivers
 
 * loads of the five input stages, comparators and latches

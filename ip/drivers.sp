@@ -43,14 +43,13 @@ Xout_c tb yc vdda vssa rubato_drivers_inv wn={wn} wp={wp} $ output, sized per pa
 
 * phase drivers
 .subckt rubato_drivers vdda vssa ph_track ph_rst ph_hold ph_sel ph_trk ph_intg ph_lat
-+ trk_n trk_p rst tap_n tap_p in_n in_p hold_p str_p crs_p dio dio_b lat lat_b
++ trk_n trk_p rst tap_n tap_p in_n in_p hold_p str_p crs_p dio dio_b lat lat_b detach
 
 * phase inputs
 Xin_track ph_track track_b vdda vssa rubato_drivers_inv $ minimum load on the phase lines
 Xin_reset ph_rst reset_b vdda vssa rubato_drivers_inv
 Xin_hold ph_hold hold_b vdda vssa rubato_drivers_inv
 Xin_select ph_sel select_b vdda vssa rubato_drivers_inv
-Xin_straight ph_trk straight_b vdda vssa rubato_drivers_inv
 Xin_cross ph_intg cross_b vdda vssa rubato_drivers_inv
 Xin_strobe ph_lat strobe_b vdda vssa rubato_drivers_inv
 
@@ -78,15 +77,25 @@ Xtap_out go_b tap_p tap_n vdda vssa rubato_drivers_pair wn=1.8u wp=3.6u mn=0.6u 
 Xinput_seen in_n input_off vdda vssa rubato_drivers_inv
 Xtrack_seen trk_n track_off vdda vssa rubato_drivers_inv
 
-* line hold
+* Line hold and series switches, break before make both ways: detach rises
+* with ph_rst or ph_hold and falls only once hold_p is seen off, and hold_p
+* falls only once detach is seen high.
 Xhold1 hold_b hold_pass vdda vssa rubato_drivers_pass
 Xhold2 hold_pass hold vdda vssa rubato_drivers_inv wn=0.3u wp=0.7u
-Xhold_out hold hold_p vdda vssa rubato_drivers_inv wn=0.6u wp=1.2u $ 10 pMOS gates, 15 fF
+Xdetach_gate reset_b hold_b hold_p detach_early vdda vssa rubato_drivers_nand3
+Xdetach_mid detach_early detach_b vdda vssa rubato_drivers_inv wn=0.3u wp=0.7u
+Xdetach_out detach_b detach vdda vssa rubato_drivers_inv wn=0.6u wp=1.2u $ 10 pMOS gates, 15 fF
+Xhold_gate hold detach hold_on_b vdda vssa rubato_drivers_nand2
+Xhold_mid hold_on_b hold_on vdda vssa rubato_drivers_inv wn=0.3u wp=0.7u
+Xhold_out hold_on hold_p vdda vssa rubato_drivers_inv wn=0.6u wp=1.2u $ 10 pMOS gates, 15 fF
 
-* swap mux
-Xstraight1 straight_b straight_pass vdda vssa rubato_drivers_pass
-Xstraight2 straight_pass straight vdda vssa rubato_drivers_inv wn=0.3u wp=0.7u
-Xstraight_out straight str_p vdda vssa rubato_drivers_inv wn=0.8u wp=1.6u $ 20 fF
+* Straight mux, on outside the crossing and the strobe, so the cascode nodes
+* keep their sources through both intervals. It closes only once crs_p is
+* seen off. ph_trk drives nothing here, because the storage tracks whenever
+* dio is up and the lines reach it as soon as they are attached.
+Xstraight_gate cross_b strobe_b crs_p straight_on_b vdda vssa rubato_drivers_nand3
+Xstraight_mid straight_on_b straight_on vdda vssa rubato_drivers_inv wn=0.3u wp=0.7u
+Xstraight_out straight_on str_p vdda vssa rubato_drivers_inv wn=1.2u wp=2.4u $ 20 pMOS gates, 30 fF
 
 * Comparator storage and the crossed mux. The storage must be open before the
 * mux crosses, or it would take in the crossed currents: dio falls straight
@@ -100,7 +109,7 @@ Xdiode_out diode_b dio dio_b vdda vssa rubato_drivers_pair wn=0.5u wp=1.0u $ 10 
 Xdiode_seen dio diode_off vdda vssa rubato_drivers_inv
 Xcross_gate cross diode_off str_p cross_ok_b vdda vssa rubato_drivers_nand3
 Xcross_ok cross_ok_b cross_ok vdda vssa rubato_drivers_inv wn=0.3u wp=0.7u
-Xcross_out cross_ok crs_p vdda vssa rubato_drivers_inv wn=0.8u wp=1.6u $ 20 fF
+Xcross_out cross_ok crs_p vdda vssa rubato_drivers_inv wn=1.2u wp=2.4u $ 20 pMOS gates, 30 fF
 
 * latch strobe
 Xstrobe_out strobe_b lat lat_b vdda vssa rubato_drivers_pair wn=0.8u wp=1.6u $ 20 fF each
@@ -116,6 +125,7 @@ XCw7 in_p vssa cparasitic c=3f
 XCw8 hold_p vssa cparasitic c=2f
 XCw9 str_p vssa cparasitic c=2f
 XCw10 crs_p vssa cparasitic c=2f
+XCw15 detach vssa cparasitic c=2f
 XCw11 dio vssa cparasitic c=2f
 XCw12 dio_b vssa cparasitic c=2f
 XCw13 lat vssa cparasitic c=2f
