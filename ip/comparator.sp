@@ -7,10 +7,10 @@ XML outl gl vssa vssa sg13_lv_nmos w=0.15u l=1.5u ng=1 as=0.051p ad=0.051p ps=0.
 XMR outr gr vssa vssa sg13_lv_nmos w=0.15u l=1.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * diode switches
-XSLN gl dio outl vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size: little charge onto the storage gate when it opens
-XSLP gl dio_b outl vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XSLN, the pMOS half of the CMOS switch
-XSRN gr dio outr vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XSLN
-XSRP gr dio_b outr vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XSLP
+XSLN gl dio outl vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ settles the storage gate at slow_cold, where 0.15 um left it 12 mV behind its side; 0.5 um read code 4 as 5 at tt
+XSLP gl dio_b outl vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XSLN, the pMOS half of the CMOS switch
+XSRN gr dio outr vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XSLN
+XSRP gr dio_b outr vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XSLP
 
 * cross-coupled storage capacitors
 * The caps load only the differential mode (about 4C a side), which sets the

@@ -5,10 +5,10 @@ transistor-level channel. The first channel is described in `datasheet.md`;
 what changes here is the timing, the way the folding lines are held, the
 place of the swap mux, the unit's first interval and the half unit's step.
 The rest of the channel stays as built. Of these changes, the channel now has
-the repaired track-and-hold and the equal input switch of the units; the
-stiffer ladder, the equal intervals, the line hold and the new input stage were
-built and measured at block level but are not in the channel yet (see
-`design_notes.md`).
+the repaired track-and-hold, the equal input switch of the units and the input
+stage with the swap on small nodes; the stiffer ladder, the equal intervals and
+the line hold were built and measured at block level but are not in the
+channel yet (see `design_notes.md`).
 
 ## What stays
 
@@ -131,6 +131,18 @@ I_BL - I_R and side R receives I_BR - I_L. The crossed-minus-straight
 difference is 2 (I_L - I_R) on each side, and the mismatch of the sources and of
 the cascodes cancels. Only the source drains (a few fF) move at the crossing,
 by the difference between the cascode nodes.
+
+As built, a pMOS series switch joins each line to its own cascode node. The
+drivers open it (`detach` high) through ph_rst and ph_hold, so neither the
+reset discharge nor the hold current reaches the comparator, and they close
+the line hold only once the lines are detached. The straight half of the mux
+is on outside ph_intg and ph_lat, so the cascode nodes keep their sources in
+every interval in which the lines are attached. This works with the first
+channel's timing and with the equal intervals alike, and ph_trk drives
+nothing. The remaining terms are the sources (their current difference still
+moves the cascode nodes and lines at the crossing) and the drain mux (the
+drain of each cascode moves by the difference of two switch drops); see
+`comparator_offset.md`.
 
 The storage pair adds about 7.5 nA of offset sigma in the first channel, which
 is not cancelled because its stored current lags the decaying line currents.

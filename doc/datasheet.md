@@ -14,11 +14,11 @@ One conversion takes eight cycles of a 200 MHz clock (c0 to c7, 5 ns each).
 | phase | asserted | what happens |
 |---|---|---|
 | ph_track | c7 to c2 | the track-and-hold follows vin; it opens at the end of c2 |
-| ph_rst | c0, c1 | unit sources are held at vssa |
-| ph_hold | c2 to the middle of c3 | the folding lines are tied to vdda |
+| ph_rst | c0, c1 | unit sources are held at vssa; the lines are detached from their cascodes |
+| ph_hold | c2 to the middle of c3 | the folding lines are tied to vdda and stay detached |
 | ph_sel | c3 to c6 | unit gates leave their taps for the held input |
-| ph_trk | middle of c3 to c4 | swap mux straight, comparator storage diode-connected |
-| ph_intg | c5, c6 | swap mux crossed, the comparator regenerates |
+| ph_trk | middle of c3 to c4 | not used by the drivers: the swap mux is straight and the storage diode-connected from c0 to c4, and the lines reach the comparator once the hold ends |
+| ph_intg | c5, c6 | swap mux crossed (both halves open in c7), the comparator regenerates |
 | ph_lat | c7 | the latches strobe; the decisions are registered at the end of c7 |
 
 After power-up, rst_n must stay low for at least 600 ns once the supplies and
@@ -59,11 +59,11 @@ fold them back.
 | ladder | `ip/ladder.sp` | 16 rppd segments of 1.87 kohm (20 uA over 0.6 V), a shorted dummy at each end, 1 pF cap_cmim on every tap |
 | track-and-hold | `ip/track.sp` | bootstrapped nMOS switch (8 um) onto 3 pF; the bootstrap keeps the switch resistance flat over the range at 1.08 V |
 | sigma array | `ip/sigma_array.sp` | full unit: M1 as two 0.5/0.25 um slices, 2 × 25 fF cap_cmim, two reset devices, a CMOS tap switch and a CMOS input switch; half unit: one slice; a dummy slice on each line that would otherwise be half a unit short |
-| input stage | `ip/input_stage.sp` | pMOS line hold to vdda, pMOS swap mux at the lines, folded cascode (1 uA pMOS source and pMOS cascode per side), equalizer across the comparator during the hold |
+| input stage | `ip/input_stage.sp` | pMOS line hold to vdda, a pMOS series switch from each line to its own cascode, folded cascode (1 uA pMOS source and pMOS cascode per line), pMOS swap mux on the source drains and on the cascode drains, equalizer across the comparator during the hold |
 | comparator | `ip/comparator.sp` | integrating sense amplifier with current-domain double sampling: diode-connected nMOS storage devices whose gates are coupled to the opposite side by 10 fF, so they store their own current and then regenerate on the difference when the mux crosses |
 | latch | `ip/latch.sp` | StrongARM strobed in c7 with a NAND set-reset hold and an output buffer |
 | bias | `ip/bias.sp` | rppd-set reference for the sources and a cascode replica at vdda - 0.25 V; no loop, so no start-up circuit |
-| drivers | `ip/drivers.sp` | phase buffers and complements; tap and input switches change on one stage, the input switches wait for the track switch to open, the mux crosses only once the storage is open |
+| drivers | `ip/drivers.sp` | phase buffers and complements; tap and input switches change on one stage, the input switches wait for the track switch to open, the mux crosses only once the storage is open and turns straight only once the crossed half is open, the line hold closes only once the lines are detached and they are attached again only once the hold is open |
 | channel | `ip/channel.sp` | the top that wires the blocks |
 | control | `rtl/rubato_ctrl.sv` | 8-cycle sequencer, g0, Gray to binary, registered code and valid |
 

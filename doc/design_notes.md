@@ -457,3 +457,59 @@ conversion 4 that run read 15 to 28 mV of mean tap error and 1.2 to 1.6 % of
 current error (three corners), so the circuit has not reached the state that
 the bench means to measure by then. Which node holds the memory is not found
 yet; until it is, the bench keeps its operating point and the rows stay open.
+
+## Input stage with the swap on small nodes in the channel
+
+The stage of the plan was built again: a pMOS series switch (XJP, XJM) joins
+each line to its own cascode node, the sources' drains and the cascodes' drains
+are swapped by pMOS switches, and the drivers give a new output, `detach`,
+which opens the series switches through ph_rst and ph_hold. The line hold
+closes only once `detach` is seen high and the lines are attached again only
+once hold_p is seen off, so the hold current never reaches the comparator. The
+straight half of the mux is on outside ph_intg and ph_lat. With it, the cascode
+nodes keep their sources in whichever interval the lines are attached, so the
+stage works with the first channel's timing and with the equal intervals, and
+ph_trk no longer drives anything.
+
+With the first channel's timing it converts in the channel: the ramp reads
+every code right at tt, 14 codes wrong at slow_cold (see the next entry) and 5
+at fast_hot (codes 4, 5, 6, 8 and 9 one high, against 4, 5 and 8 with the
+first stage; `ramp`, schematic). The `comparator` bench at tt reads a residual
+of +0.04 nA with right decisions, and its ten seeds at tt give 13.0 nA of
+offset sigma against 39.0 nA with the first stage (schematic, 0.15 um diode
+switches). One seed (-23.9 nA) reads -20 nA high, so its decision figure is 0.
+The earlier build's failure (the same
+stored difference at every input) was not reproduced, and its source is lost.
+In this build the lines are attached to their cascodes from the end of the
+hold to the end of c6, and a scratch deck of five paths at slow_cold showed the
+lines and the cascode nodes at the same level (0.86 V) through the store.
+
+The offset terms of the new stage are in `comparator_offset.md`. The cascode
+term fell from 21 to 5 nA, but the sources (7 nA) and the drain mux (7 nA for
+its four switches) now lead, because the cascode nodes and the cascode drains
+still step at the crossing.
+
+## Storage gates behind their sides at slow_cold
+
+With the new stage the ramp at slow_cold read 14 codes wrong, most of them by
+more than one code, against 11 with the first stage. In a scratch deck of five
+paths on the `comparator` bench's phases and sinks at slow_cold, every
+conversion primed by -20 nA, all five paths decided high, including the one at
+-20 nA. At the decision the storage gate gr was still 12 mV behind its side,
+and the two gates were 16 mV apart with the sides 6 mV apart, because the
+0.15 um CMOS diode switches barely conduct at a storage level near 0.5 V at
+1.08 V and -20 C. The same deck with the first stage had its gates within
+1 mV, and its equalizer held the sides within 6 mV during the hold against
+23 mV with the new stage. Why the new stage leaves the larger difference on
+the gates in c0 to c2 is not settled.
+
+With 0.5 um diode switches the deck decided -20 and +20 nA right with the
+gates equal at the decision, and the ramp at slow_cold read 7 codes wrong, but
+the ramp at tt read code 4 as 5. The diode switches are now 0.3 um each: the
+ramp reads every code right at tt and 7 codes wrong at slow_cold (codes 1 to
+5 and 8 low, code 6 one high; `ramp`, schematic). At fast_hot it still reads
+5 codes wrong. With them the `comparator` bench at tt reads +0.04 nA with right
+decisions, and `comparator_noise` reads 4.37 nA at tt, 3.95 nA at slow_cold and
+5.05 nA at fast_hot (schematic). The ten seeds were not run again after this
+change, and the offset terms of the scratch deck moved from 11.9 to 11.5 nA
+with it (`comparator_offset.md`).
