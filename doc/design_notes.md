@@ -473,16 +473,16 @@ ph_trk no longer drives anything.
 
 With the first channel's timing it converts in the channel: the ramp reads
 every code right at tt, 14 codes wrong at slow_cold (see the next entry) and 5
-at fast_hot (codes 4, 5, 6, 8 and 9 one high, against 4, 5 and 8 with the
-first stage; `ramp`, schematic). The `comparator` bench at tt reads a residual
-of +0.04 nA with right decisions, and its ten seeds at tt give 13.0 nA of
-offset sigma against 39.0 nA with the first stage (schematic, 0.15 um diode
-switches). One seed (-23.9 nA) reads -20 nA high, so its decision figure is 0.
-The earlier build's failure (the same
-stored difference at every input) was not reproduced, and its source is lost.
-In this build the lines are attached to their cascodes from the end of the
-hold to the end of c6, and a scratch deck of five paths at slow_cold showed the
-lines and the cascode nodes at the same level (0.86 V) through the store.
+at fast_hot (codes 4, 5, 6, 8 and 9 one high, against 4, 5 and 8 with the first
+stage; `ramp`, schematic). The `comparator` bench at tt reads a residual of
++0.04 nA with right decisions, and its ten seeds at tt give 13.0 nA of offset
+sigma against 39.0 nA with the first stage (schematic, 0.15 um diode switches).
+One seed (-23.9 nA) reads -20 nA high, so its decision figure is 0. The earlier
+build's failure (the same stored difference at every input) was not reproduced,
+and its source is lost. In this build the lines are attached to their cascodes
+from the end of the hold to the end of c6, and a scratch deck of five paths at
+slow_cold showed the lines and the cascode nodes at the same level (0.86 to
+0.88 V) through the store.
 
 The offset terms of the new stage are in `comparator_offset.md`. The cascode
 term fell from 21 to 5 nA, but the sources (7 nA) and the drain mux (7 nA for
@@ -512,4 +512,18 @@ ramp reads every code right at tt and 7 codes wrong at slow_cold (codes 1 to
 decisions, and `comparator_noise` reads 4.37 nA at tt, 3.95 nA at slow_cold and
 5.05 nA at fast_hot (schematic). The ten seeds were not run again after this
 change, and the offset terms of the scratch deck moved from 11.9 to 11.5 nA
-with it (`comparator_offset.md`).
+with it (`comparator_offset.md`). The memory of the previous conversion is
+smaller too: in the same scratch deck at tt, a conversion primed by -20 nA
+has its threshold at -1.42 nA and one primed by +20 nA at +1.43 nA, against
+-2.60 and +2.60 nA with the first stage.
+
+## Comparator bench without an operating point at slow_cold
+
+With the new input stage and the 0.3 um diode switches the `comparator` bench
+finds no operating point at slow_cold (dynamic and true gmin stepping and
+source stepping fail), so it gives no residual or decision figure there. The
+bench at tt and at fast_hot reads +0.04 nA with right decisions. A scratch deck
+of five paths at slow_cold also failed its operating point with 0.5 um diode
+switches and solved with 0.15 um. Starting the bench from rest is not tried
+yet, since its control block needs a falling edge on rst_n to leave the
+unknown state.
