@@ -480,7 +480,7 @@ sigma against 39.0 nA with the first stage (schematic, 0.15 um diode switches).
 One seed (-23.9 nA) reads -20 nA high, so its decision figure is 0. The earlier
 build's failure (the same stored difference at every input) was not reproduced,
 and its source is lost. In this build the lines are attached to their cascodes
-from the end of the hold to the end of c6, and a scratch deck of five paths at
+from the end of the hold to the next reset, and a scratch deck of five paths at
 slow_cold showed the lines and the cascode nodes at the same level (0.86 to
 0.88 V) through the store.
 
