@@ -55,8 +55,10 @@ XDUT vdda 0 vrefh vrefl vin ph_track ph_rst ph_hold ph_sel ph_trk ph_intg ph_lat
 * judged, then the 15 final estimates, one a cycle
 * At tt a relative tolerance of 3e-4 puts every transition of the linearity run
 * within 0.64 mV (one bisection step) of a run at 1e-4; 1e-3 moved two of them
-* by 1.28 mV and is not used.
-.option reltol=3e-4
+* by 1.28 mV and is not used. KLU left every transition where SPARSE put it.
+* Keep the 100 ps maximum step: 200 ps flips the first conversion of
+* transition 2, which sits on the comparator's balance.
+.option reltol=3e-4 klu
 
 * The operating point of a channel full of latches does not always converge,
 * so the run starts from rest (uic) with the ladder taps at their voltages;
