@@ -48,19 +48,23 @@ fast_hot is ff at 1.32 V and 85 C.
 
 ### Simulation time
 
-One `linearity` run (123 frames of the whole channel and a 15-cycle readout, 5.0 us
-of transient) takes 1,162 s of analysis at tt with a relative tolerance of
-3e-4, about 19 CPU minutes against a budget of 10. A tolerance of 1e-3 took
-741 s but moved two transitions by 1.28 mV from a run at 1e-4 (1,240 s), more
-than the 1 mV that a solver setting may move them, so it is not used
-(`doc/design_notes.md`, Solver tolerance of the channel benches; the four runs
-shared the machine with other runs, so their times are approximate). The time
-is all in the transient of the channel, which has 474 transistors (112 of them
-in the drivers and 155 in the array) evaluated with the PSP models. A whole
-`signoff run` makes 24 linearity runs (three corners, ten seeds at each of
-slow_cold and fast_hot, the 50 MS/s stretch), and the whole CI run took 96
-minutes on 8 cores against an aim of 30, with each linearity run at 1,576 to
-1,818 s of analysis while eight shared the machine.
+One `linearity` run (123 frames of the whole channel and a 15-cycle readout,
+5.0 us of transient) took 1,056 and 1,194 s of analysis in two runs at tt with
+a relative tolerance of 3e-4, the KLU solver and a 100 ps maximum step, about
+18 to 20 CPU minutes against a budget of 10 (schematic, with four to eight
+ngspice runs sharing the 8-core machine). The same run at 1e-4 took 1,765 s.
+KLU gives the same transitions as the default solver and saves no measurable
+time here. A longer maximum step or a looser truncation tolerance cut the time
+to 983 s (200 ps), 896 s (1 ns) and 675 s (1 ns with xtrtol 3), but each moved
+transition 2 by 13.44 mV, far beyond the 1 mV that a solver setting may move a
+transition, so none is used (`doc/design_notes.md`, Run time of the linearity
+bench). The time is all in the transient of the channel, which has 474
+transistors (112 of them in the drivers and 155 in the array) evaluated with
+the PSP models. A whole `signoff run` makes 24 linearity runs (three corners,
+ten seeds at each of slow_cold and fast_hot, the 50 MS/s stretch), three rounds
+of eight on 8 cores. At 1,056 s a run that is 53 minutes for the linearity runs
+alone, and at the 1,818 s seen with eight runs sharing the machine it is 91
+minutes, against an aim of 30 for the whole CI run, which last took 96 minutes.
 
 ## What it needs
 

@@ -262,6 +262,62 @@ track-and-hold read code 8 as 7 (transition 8 lies 0.13 mV above the code
 centre in the linearity run), and with the repaired track-and-hold it reads
 every code right.
 
+## Run time of the linearity bench
+
+A linearity run at tt spends its time in about 960 accepted time points a 40 ns
+frame (scratch copy cut to 12 frames, tt, schematic, reltol 3e-4). About 310 of
+them sit at the 100 ps maximum step in quiet stretches and about 540 are steps
+under 20 ps in the nanosecond after each phase edge, where the truncation error
+sets the step (XSPICE forces trtol to 1). Every clock edge also costs about 13
+points while the step climbs back from the PULSE source's breakpoints. A 1 ns
+maximum step cut the accepted points to 723 a frame but rejected 20% of the
+attempts, and with klu the analysis time fell only from 114 to 97 s.
+
+We ran the whole bench at tt with the committed deck apart from the setting in
+the first column (schematic, transitions in mV against the run at 1e-4,
+analysis time in CPU seconds). The machine carried four to eight ngspice runs
+throughout, two of them ours, so the times compare only roughly.
+
+| setting | analysis (s) | t01 | t02 | t03 | t04 | t05 | t06 | t07 | t08 | t09 | t10 | t11 | t12 | t13 | t14 | t15 | worst |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| reltol 1e-4, 100 ps | 1765 | 449.34 | 488.12 | 528.18 | 563.12 | 576.30 | 613.80 | 649.38 | 717.60 | 728.22 | 767.00 | 806.42 | 863.12 | 883.34 | 920.84 | 958.34 | |
+| 3e-4, 100 ps | 1178 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.64 | +0.64 | +0.64 | +0.00 | 0.64 |
+| 3e-4, 100 ps, klu | 1194 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.64 | +0.64 | +0.64 | +0.00 | 0.64 |
+| 3e-4, 200 ps, klu | 983 | -0.64 | -13.44 | -0.64 | +0.00 | +0.64 | +0.64 | +0.64 | -0.64 | +0.00 | +0.00 | +0.64 | +0.64 | +0.64 | +1.28 | +0.64 | 13.44 |
+| 3e-4, 1 ns, klu | 896 | +0.00 | -13.44 | +0.00 | +0.00 | +0.64 | +1.28 | +1.28 | +0.00 | +0.64 | +0.64 | +1.28 | +1.28 | +1.92 | +2.56 | +1.28 | 13.44 |
+| 3e-4, 1 ns, klu, xtrtol 3 | 675 | +0.00 | -13.44 | -0.64 | +0.00 | +2.56 | +1.92 | +3.20 | +0.00 | +1.28 | +1.28 | +2.56 | +1.92 | +3.20 | +2.56 | +1.92 | 13.44 |
+
+KLU leaves every transition where SPARSE puts it, and both channel decks now
+use it. The committed linearity deck gave the same transitions again in 1,056 s
+with a lighter load. It saved no time in the linearity run (factoring and
+solving the matrix take about 5% of the analysis), and the ramp at tt still
+read every code right with it (162 and 198 s in two runs against 236 s in one
+without it, at varying load). Every longer step moved transition 2 down by
+13.44 mV (21 bisection steps), and 1 ns also moved transitions 11 to 15 up by
+1.3 to 2.6 mV. The deck therefore keeps its 100 ps step.
+
+Transition 2 moves because of one decision. Its first round is conversion 2,
+the first after the input steps from 437.5 to 475.0 mV, and at 475.0 mV the g1
+comparator is on its balance. 30 ns into that frame its output pair is 0.8 mV
+apart at 1e-4 and 4.1 mV apart the other way with klu and 200 ps, and the two
+runs latch opposite codes (scratch copy of five frames). With the input held at
+475.0 mV (scratch copy of eight frames) the next conversions are 74 to 170 mV
+apart there on the low side and the hold creeps up by 0.8 mV. So the first
+conversion after this step sees transition 2 near 475 mV, where the later
+rounds put it at 488 mV. A bisection cannot undo a round, so the way that
+conversion falls decides whether transition 2 ends near 488 mV or just under
+475 mV. Until the bench reaches its first rounds with a settled channel (more
+warm-up conversions, or a second pass of the first round), a solver setting can
+pass or fail the 1 mV comparison on this one conversion.
+
+Six bisection rounds instead of eight would drop 30 of the 123 frames, about a
+quarter of the run. They leave 2.56 mV steps (0.068 LSB) against 0.64 mV (0.017
+LSB), so a code width and its DNL can be off by up to 0.068 LSB against 0.017,
+and the refusal band at the window's edge widens to 2.56 mV. That option is not
+built. A clock generated in the logic would remove the clock's breakpoints
+(about 13 points an edge), but with a digital clock Icarus reported time
+reversals before, so it was not tried again.
+
 ## Extracted array in the channel
 
 With the extracted array and ladder in place of their schematics, the ramp at
