@@ -309,7 +309,12 @@ rounds put it at 488 mV. A bisection cannot undo a round, so the way that
 conversion falls decides whether transition 2 ends near 488 mV or just under
 475 mV. Until the bench reaches its first rounds with a settled channel (more
 warm-up conversions, or a second pass of the first round), a solver setting can
-pass or fail the 1 mV comparison on this one conversion.
+pass or fail the 1 mV comparison on this one conversion. The runs of the table
+were made before the tap capacitors were charged at the start (see Tap
+capacitors started uncharged), so at conversion 2 their taps were still
+recharging from below, which moves a low transition down by the same amount
+and may be what put the g1 comparator on its balance there; that was not
+simulated separately.
 
 Six bisection rounds instead of eight would drop 30 of the 123 frames, about a
 quarter of the run. They leave 2.56 mV steps (0.068 LSB) against 0.64 mV (0.017
