@@ -599,3 +599,100 @@ of five paths at slow_cold also failed its operating point with 0.5 um diode
 switches and solved with 0.15 um. Starting the bench from rest is not tried
 yet, since its control block needs a falling edge on rst_n to leave the
 unknown state.
+
+## Equal intervals and the line hold in the channel (second attempt)
+
+We built the timing of the plan into the control block: reset in c0 only, the
+gates on their taps for c1 and c2 and on the held input for c3 and c4, and the
+lines tied to vdda for the first half of c1 and of c3. For the rest of both
+intervals the straight mux put each line on its cascode node, and the drivers
+let the hold and the straight mux take over from each other only once the
+other was seen off, because both change on the same clock edges. With the first input stage and
+the unchanged array, the ramp read 8 codes wrong at tt (85.8 uW), 15 at
+slow_cold (67.5 uW) and 6 at fast_hot (110.9 uW), against 0, 11 and 3 with the
+first timing (all schematic). At tt and fast_hot every rising transition of a
+circuit sits high and the falling ones low (codes 1 to 4 and 8 low at both,
+codes 5 and 6 high at tt).
+
+The array bench on ideal lines spread the crossings 0.44 LSB at tt and 1.11
+LSB at slow_cold, against 0.46 and 1.43 with the first timing. At tt, measured
+against the held value, the first crossing of every circuit (1 to 4 and 8)
+sits 19 to 22 mV high, crossings 5 to 7 6 to 8 mV high, 9 to 11 4 mV, 12 15 mV
+and 13 to 15 1 to 3 mV. A unit whose gate does not move carries less than the
+half unit, which moves every rising crossing up and every falling one down by
+the same amount, and the saturated current of a unit grows with its gate step
+(at 1.0 V in `unit`, s12 stepped by 4 LSB carries 10% less than s8 stepped by
+8 LSB). The second part sets crossings 9 to 11 against 12, and
+no level of the half unit removes it. At slow_cold crossings 1 to 4 sit 37 to
+59 mV high, the reset term of the bottom taps.
+
+At slow_cold a scratch run of the channel with the lines floating in the
+second half of c1 and in c2 (straight mux only from the middle of c3) read 11
+codes wrong, against 15 with the lines on their cascodes, so the current of
+the first interval reaching the comparator costs codes there. The same change
+read 6 codes wrong at tt. In a scratch run
+at tt the comparator storage entered tracking at the middle of c3 with 17 mV
+more difference between its gates after a high decision than after a low one
+(g1 path), because the equalizer gets only the first half of c3 now and its
+pMOS has little drive at a storage level of 0.45 V. The `comparator` bench,
+its line sinks moved to the new timing (taps from c1), reads a residual of
++5.56 nA at tt against +1.72 nA with the first timing, and right decisions. The
+`drivers` bench keeps 403 ps from track to input and 226 ps from storage to
+cross at tt with the two interlocks (schematic). The `startup` bench reads
+codes 2 and 10 one low at tt (2 errors, against none with the first timing).
+
+The scratch runs at slow_cold take the tt deck with the kit's ss, wcs and
+-20 C sections and 1.08 V put in by hand. With the new timing that copy
+read 16 codes wrong where `signoff sim` read 15, so its counts are good to
+about one code. In it, each hold release (middle of c1 and of c3) lets the
+line charge from vdda down to the cascode level through the cascodes, 1.3 to
+1.6 uA against a source current of 0.75 uA in the g1 path, and the storage
+nodes rise by about 0.1 V. The latch of conversion 9 had only split its sides
+to 0.28 and 0.65 V by the middle of c6.
+
+The channel keeps the first timing (reset through c1, lines at vdda through
+the first interval), because it reads more codes wrong at every corner with the
+new one. These runs used the first input stage and the benches before the tap
+capacitors were charged at the start; the timing was not tried with the new
+input stage. The equal intervals and the line hold stay in `signoff/pending`.
+
+## Half unit weaker, equalizer wider, reset later (channel attempts)
+
+Scratch copies of the ramp with the new timing (schematic), codes wrong:
+
+| change | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| none | 8 | 15 | 6 |
+| half units step from tap 8 to the top | 6 | not run | not run |
+| half units step from tap 12 to the top | 2 | 15 | 10 |
+| as above, reset released 0.7 ns later | 2 | not run | not run |
+| equalizer XEQ 4 um instead of 1 um | 9 | not run | 8 |
+| lines float from the middle of c1 to the end of c2 | 6 | 11 | 6 |
+| M1 1.0/0.13 um a slice | not run | 14 | not run |
+
+Stepping the half unit 4 LSB instead of 16 lowers its current, which moved the
+rising transitions down and the falling ones up at tt as intended, but it
+overshot at fast_hot, where the step dependence of the unit is twice that of
+tt (`unit`, half ratio 9.1% at fast_hot against 4.8% at tt). A wider equalizer
+loads the storage nodes and made the decisions erratic. Releasing reset 1 ns
+later moved every crossing of the array bench down by 4.5 mV at tt and left
+the spread at 0.44 LSB. None of these is in the design.
+
+## Wider M1 against the step dependence
+
+In scratch copies of the array bench at tt, M1 of 1.0/0.13 um a slice (W/L 7.7
+at about the same gate area) spread the crossings 0.36 LSB and M1 of 2.0/0.13
+um 0.58 LSB, against 0.44 with 0.5/0.25 um. In the unit bench the narrower
+choice took the half ratio from 4.8 to 3.2% and the 4-LSB step from 10.1 to
+7.4% below the 8-LSB step. That is far less than the fourfold drive would give
+if the step dependence came only from the strong-inversion start after the
+step, so the cause is not settled. M1 stays at 0.5/0.25 um.
+
+## Unit bench operating point at slow_cold
+
+With the equal intervals the `unit` bench found no operating point at
+slow_cold ('timestep too small' after gmin and source stepping). Started from
+rest like the array bench, it read the half ratio at tt as 4.785% against
+4.786% from the operating point, and the tap 2 row 0.205% both ways (scratch
+copies of the bench with that timing). With the first timing the bench keeps
+its operating point.
