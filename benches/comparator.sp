@@ -112,7 +112,9 @@ XP4 vdda vssa hold_p detach str_p crs_p vbp vcas dio dio_b lat lat_b load_path d
 .control
 set num_threads=1
 save v(q) v(vdda) v(delta_na) i(vsl) @n.xc.xml.nsg13_lv_nmos[ids]
-tran 10p $&tend
+* The operating point fails at slow_cold, so the run starts from rest. The
+* maximum step stays at the 10 ps that the run without uic took by default.
+tran 10p $&tend 0 10p uic
 
 * Decisions at -20, +20 and -20 nA in conversions 0 to 2. Each q is read from
 * the end of its strobe to the start of the next strobe.

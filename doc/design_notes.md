@@ -596,9 +596,11 @@ finds no operating point at slow_cold (dynamic and true gmin stepping and
 source stepping fail), so it gives no residual or decision figure there. The
 bench at tt and at fast_hot reads +0.04 nA with right decisions. A scratch deck
 of five paths at slow_cold also failed its operating point with 0.5 um diode
-switches and solved with 0.15 um. Starting the bench from rest is not tried
-yet, since its control block needs a falling edge on rst_n to leave the
-unknown state.
+switches and solved with 0.15 um. The bench now starts from rest (uic, with
+the same 10 ps maximum step), and its reset edge at 0.5 ns brings the control
+block out of the unknown state. From rest it reads +0.04 nA at tt and
+fast_hot, as from the operating point, and +0.68 nA at slow_cold, with right
+decisions at all three (schematic).
 
 ## Equal intervals and the line hold in the channel (second attempt)
 
@@ -696,3 +698,17 @@ rest like the array bench, it read the half ratio at tt as 4.785% against
 4.786% from the operating point, and the tap 2 row 0.205% both ways (scratch
 copies of the bench with that timing). With the first timing the bench keeps
 its operating point.
+
+## Equal intervals with the new input stage
+
+With the new input stage in the channel, the timing of the equal intervals and
+the line hold (control block of the second attempt, drivers with `detach`)
+read 8 codes wrong at tt (85.7 uW), 14 at slow_cold and 6 at fast_hot, against
+0, 7 and 5 with the first timing (`ramp`, schematic, tap capacitors charged at
+the start). At tt codes 1 to 4 and 8 to 11 read one low and code 5 one high, the
+pattern of the second attempt, so the crossings set by a unit whose gate does
+not move still sit high in the first circuit of each fold. This is the third
+attempt at the equal intervals in the channel (after the first channel and the
+second attempt above). The channel keeps the first timing; what the equal
+intervals need first is a unit whose saturated current does not depend on its
+gate step (`unit`, half ratio 4.8 % at tt with this timing).
