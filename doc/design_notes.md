@@ -705,7 +705,7 @@ With the new input stage in the channel, the timing of the equal intervals and
 the line hold (control block of the second attempt, drivers with `detach`)
 read 8 codes wrong at tt (85.7 uW), 14 at slow_cold and 6 at fast_hot, against
 0, 7 and 5 with the first timing (`ramp`, schematic, tap capacitors charged at
-the start). At tt codes 1 to 4 and 8 to 11 read one low and code 5 one high, the
+the start). At tt codes 1 to 4 and 8 to 11 read one low, close to the
 pattern of the second attempt, so the crossings set by a unit whose gate does
 not move still sit high in the first circuit of each fold. This is the third
 attempt at the equal intervals in the channel (after the first channel and the
