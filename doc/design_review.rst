@@ -75,8 +75,8 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
    * - R2-1
      - When the mux crosses, each line moves from its cascode node to the other; 5 mV between the nodes sends charge into both comparator sides as regeneration starts.
      - serious
-     - Open. In a scratch copy 5 mV in series with one cascode gate gave 24.9 nA of offset with 15 fF lines. Shorting the comparator sides for 2.5 ns after the crossing cut that to 2.6 nA, but by hand analysis it would undo the storage devices' own offset cancellation (their gates are coupled to the opposite side), so it was not adopted.
-     - ``comparator`` over ten seeds at tt, on the control block's phases with a window that cannot clip: offset sigma 39.0 nA against 1.5 nA (open; the earlier 13.5 nA came from a window that clipped three seeds), and the offset rows of ``linearity``.
+     - Each line now stays on its own cascode behind a series switch, and the mux swaps the source drains and the cascode drains. The cascode term fell from 21 to 4.6 nA; the sources (6.8 nA) and the drain mux (5.1 nA a side) now lead (``comparator_offset.md``). Open against 1.5 nA.
+     - ``comparator`` over ten seeds at tt, on the control block's phases with a window that cannot clip: offset sigma 12.2 nA with the new stage against 39.0 nA with the first (open), and the offset rows of ``linearity``.
    * - R3-1
      - A one-cycle first interval doubles the reset memory of the bottom taps at slow_cold: about 0.57 LSB at tap 1 with Vth near 0.5 V (review of the changed timing, hand model).
      - serious
@@ -95,8 +95,8 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
    * - R3-4
      - Nothing holds the lines during reset; they collapse and recover inside the first interval.
      - moderate
-     - Open. The lines float from c7 to the end of c1 and the hold recharges them at c2.
-     - None yet.
+     - The series switches detach the lines through reset and the hold, so the collapse no longer reaches the comparator; the lines still recover in the hold at c2.
+     - ``ramp`` at the three corners with the new input stage (0, 7 and 5 codes wrong).
    * - R3-5
      - The specification's two edge units are missing; with ideal sigmoids transitions 1 to 3 sit 0.11 LSB high at 85 C.
      - moderate
@@ -110,7 +110,7 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
    * - R4-1
      - An nMOS follower clamp with its gate at vdda leaves a line at 0.61 V at ss, -20 C, 1.08 V (0.82 V at tt) against a decision level of about vdda - 0.27 V, so the drain step returns with the opposite sign.
      - serious
-     - The clamp was dropped before it was built. The plan ties the lines to vdda for the first half of each interval, so that the drain history is the same in both intervals. That control block did not convert with the first input stage, so the channel still holds its lines at vdda in the first interval only (open, ``line-hold`` in ``signoff/pending``).
+     - The clamp was dropped before it was built. The plan ties the lines to vdda for the first half of each interval, so that the drain history is the same in both intervals. With the equal intervals that timing read 8, 15 and 6 ramp codes wrong with the first input stage and 8, 14 and 6 with the new one, so the channel still holds its lines at vdda in the first interval only (open, ``line-hold`` in ``signoff/pending``).
      - ``array`` (crossings of the whole array with ideal lines that follow the hold) at the three corners.
    * - R4-2
      - The unit that sets a crossing does not step and carries about 7% less than half of a saturated unit at tt; 4-LSB and 8-LSB saturated units differ by 6 to 8%; up to 0.4 LSB of DNL at nominal devices.
@@ -125,8 +125,8 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
    * - R4-4
      - The cascode drains move at the crossing by the difference between the comparator sides; the storage pair and the cascodes give about 11 nA of offset sigma against 2 nA.
      - moderate
-     - Open. One-sigma threshold shifts of each device of the comparator path are in ``doc/design_notes.md`` (Cascode mismatch leads the comparator offset); the cascode pair alone gives about 21 nA.
-     - ``comparator`` over ten seeds at tt, row ``comparator_offset_sigma``.
+     - Open. One-sigma threshold shifts of each device of the comparator path, for the first and the new input stage, are in ``comparator_offset.md``: 22.3 nA with the first stage (cascodes 21 nA) and 11.5 nA with the new one, where the storage pair gives 3.4 nA.
+     - ``comparator`` over ten seeds at tt, row ``comparator_offset_sigma``: 12.2 nA.
    * - R4-5
      - The mux is neither straight nor crossed from c7 to the middle of c3, the comparator has no reset phase, and the latch strobe shares its edge with the gates stepping back to their taps.
      - moderate
