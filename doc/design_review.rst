@@ -8,7 +8,10 @@ had changed, the changed plan was reviewed again by a reviewer who saw only
 the specification and that plan (R3). The plan of the rebuilt channel
 (``doc/architecture.md``) went to one more reviewer with only the specification
 (R4), who worked with hand calculation and scratch simulations of single
-devices and one unit slice; the plan was changed where the R4 rows say so. The table keeps every finding with its
+devices and one unit slice; the plan was changed where the R4 rows say so.
+Once the input stage with the swap on small nodes was built into the channel,
+the plan went to one more reviewer with only the specification, who worked by
+hand from the kit's model files (R5). The table keeps every finding with its
 failing case, its severity, what was done and the bench or run that covers it. Figures are from
 schematic simulations at nominal devices and name their run; ``signoff sim
 signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
@@ -147,3 +150,43 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
      - minor
      - Open, with the tap capacitors against a lower-impedance ladder.
      - ``taps``: row ``tap_mean``.
+   * - R5-1
+     - The offset budget does not close: the storage pair alone is about 7.5 nA (7.5 mV at 1 nA per mV), and the sources and source drains add about 3 nA each, about 8.5 mV in all against 6 mV at slow_cold and fast_hot (hand estimate).
+     - serious
+     - Open. The measured one-sigma terms of the new stage are 11.5 nA in all (sources 6.8, drain mux 5.1 a side, cascodes 4.6, storage 3.4; ``comparator_offset.md``). Larger sources, a lower storage term and a larger unit capacitor are the remaining levers.
+     - ``comparator`` over ten seeds at tt (12.2 nA); the offset rows of ``linearity`` over ten seeds at slow_cold and fast_hot, which use every path. A seeded run of the g1 path alone at slow_cold and fast_hot is not built.
+   * - R5-2
+     - At the middle of c3, upper-range inputs put 2 to 2.5 saturated units on the g1, ha and hb lines, 1.0 to 1.5 uA against 1 uA sources, so a cascode is short of current as storage starts (hand estimate; its effect on the stored current is suspected).
+     - serious
+     - Open, as O5 and R4-3: a larger source current raised the noise estimate above 5 nA.
+     - ``comparator``: stored-current settling (settle_pct) at every corner. A channel run at fast_hot with inputs at transitions 13 to 15 that prints the smallest cascode current in c3 and c4 is not built.
+   * - R5-3
+     - Without the two edge units the tails of units k-4 and k+4 are missing at transitions 1 to 3 and 13 to 15, which moves them by 0.6 mV at -20 C and 3.8 mV (0.10 LSB) at 85 C (hand estimate).
+     - moderate
+     - Kept as a departure, as R3-5 and R4-6; listed in ``signoff/pending`` (edge-units).
+     - ``array`` at fast_hot; ``linearity`` at fast_hot.
+   * - R5-4
+     - At fast_hot and 1.08 V a unit at vin = 1.0 V may need its line near 0.80 V while a 1 uA source at 0.3 V of overdrive needs the cascode node at or below 0.78 V (suspected; the plan gives no node level).
+     - moderate
+     - Open. The cascode nodes sit at a replica of vdda - 0.25 V (0.93, 0.86 and 0.99 V at tt, slow_cold and fast_hot in ``comparator``); the crossing of 1.08 V with ff and 85 C is ``ff_hot_low`` in ``doc/crossings.md``, not run again with the new stage.
+     - ``ramp`` and ``comparator`` at ``ff_hot_low`` (crossings), to be run again.
+   * - R5-5
+     - ph_sel, ph_hold and detach switch on the same edge of c3; if the gates step before the lines are held, a floating 15 fF line collapses onto the unit sources, and an overlap of the two mux halves shorts the source drains.
+     - moderate
+     - The drivers close the hold only once detach is seen high and reattach the lines only once hold_p is seen off. The order of ph_sel against the hold is not interlocked.
+     - ``drivers``: hold to detach 189 ps at tt (schematic); slow_cold and fast_hot not run with the new stage.
+   * - R5-6
+     - The drain history differs between the intervals because in the second only the units below the input conduct: about 1 mV at tt, different at each crossing (hand estimate).
+     - minor
+     - Open, with the line hold (``line-hold`` in ``signoff/pending``).
+     - ``array`` at the three corners.
+   * - R5-7
+     - The units keep integrating through c5 and c6, so the stored and crossed samples move each crossing by an amount that depends on the storage time constant of its circuit, about 0.6 mV between circuits (suspected).
+     - minor
+     - Open.
+     - ``linearity`` at tt against ``array``.
+   * - R5-8
+     - The plan gives the crossed-minus-straight change as 2 (I_L - I_R) on each side; each side changes by I_L - I_R, and only the difference of the sides changes by twice that.
+     - minor
+     - The plan is corrected.
+     - None needed (text).

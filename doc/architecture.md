@@ -127,9 +127,9 @@ line stays on its own cascode. The mux swaps two pairs of small nodes: the
 drains of the two pMOS sources between the two cascode nodes, and the drains of
 the two cascodes between the two comparator sides. Straight, side L receives
 I_BL - I_L and side R receives I_BR - I_R. Crossed, side L receives
-I_BL - I_R and side R receives I_BR - I_L. The crossed-minus-straight
-difference is 2 (I_L - I_R) on each side, and the mismatch of the sources and of
-the cascodes cancels. Only the source drains (a few fF) move at the crossing,
+I_BL - I_R and side R receives I_BR - I_L. Each side changes by I_L - I_R
+between straight and crossed, so the difference of the two sides changes by
+2 (I_L - I_R), and the mismatch of the sources and of the cascodes cancels. Only the source drains (a few fF) move at the crossing,
 by the difference between the cascode nodes.
 
 As built, a pMOS series switch joins each line to its own cascode node. The
