@@ -23,25 +23,29 @@ clk 200 MHz ─► rubato_ctrl (SystemVerilog) ─► rubato_drivers ─► T/H,
 
 ## Results
 
-Figures from one whole CI run (`.ci/run` in a clean clone, 96 minutes on 8
-cores) on the schematics, nominal devices unless the row says seeds. The drawn
+Figures from one whole CI run (`.ci/run` in a clean clone, about 100 minutes on
+8 cores) on the schematics, nominal devices unless the row says seeds. The drawn
 array and ladder are not yet in the channel benches. The full table of every
 row and corner is `build/signoff/rubato/spec/table.md` after `make test`.
 
 | figure | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| ramp code errors (18 conversions) | 0 | 0 | 11 | 3 | met at tt, open at the corners |
-| start-up code errors (6 conversions after reset) | 0 | 0 | 3 | 0 | open at slow_cold |
-| DNL, worst (LSB) | 0.5 | 0.88 | no figure | 0.85 | open |
-| INL, worst, end points (LSB) | 0.6 | 0.51 | no figure | 0.52 | open at slow_cold |
+| ramp code errors (18 conversions) | 0 | 0 | 6 | 5 | met at tt, open at the corners |
+| start-up code errors (6 conversions after reset) | 0 | 0 | 2 | 0 | open at slow_cold |
+| DNL, worst (LSB) | 0.5 | 0.74 | no figure | 0.84 | open |
+| INL, worst, end points (LSB) | 0.6 | 0.42 | no figure | 0.52 | open at slow_cold |
 | missing codes | 0 | 0 | no figure | 0 | open at slow_cold |
-| offset sigma of a transition, 10 seeds (mV) | 6 | | no figure | 47 (8 seeds) | open |
-| power, vdda and ladder (uW) | 300 | 82.4 | | | met (row at tt) |
-| DNL at 50 MS/s, stretch (LSB) | 0.5 | 1.48 | | | printed only |
+| offset sigma of a transition, 10 seeds (mV) | 6 | | no figure | 35 (transition 7) | open |
+| power, vdda and ladder (uW) | 300 | 83.0 | | | met (row at tt) |
+| comparator offset sigma, 10 seeds (nA) | 1.5 | 12.2 | | | open |
+| DNL at 50 MS/s, stretch (LSB) | 0.5 | no figure | | | printed only |
 | SNDR near Nyquist, model (dB) | 23 | | | | model not built |
 
 "No figure" means that the linearity bisection ended transitions on its
-window's edge (transitions 1 to 4 at slow_cold), which the measurement refuses.
+window's edge (transitions 1 to 4 at slow_cold, in every seed there, and
+transition 1 of the 50 MS/s run), which the measurement refuses. The fast_hot
+offset is the sample standard deviation over the ten seeds, computed from the
+transitions that the run printed.
 
 Corners: tt is typical at 1.2 V and 27 C, slow_cold is ss at 1.08 V and -20 C,
 fast_hot is ff at 1.32 V and 85 C.
@@ -58,13 +62,16 @@ time here. A longer maximum step or a looser truncation tolerance cut the time
 to 983 s (200 ps), 896 s (1 ns) and 675 s (1 ns with xtrtol 3), but each moved
 transition 2 by 13.44 mV, far beyond the 1 mV that a solver setting may move a
 transition, so none is used (`doc/design_notes.md`, Run time of the linearity
-bench). The time is all in the transient of the channel, which has 474
-transistors (112 of them in the drivers and 155 in the array) evaluated with
-the PSP models. A whole `signoff run` makes 24 linearity runs (three corners,
+bench). The time is all in the transient of the channel, which had 474
+transistors with the first input stage (112 of them in the drivers and 155 in
+the array) evaluated with the PSP models; the new input stage adds its series
+switches and drain mux. A whole `signoff run` makes 24 linearity runs (three corners,
 ten seeds at each of slow_cold and fast_hot, the 50 MS/s stretch), three rounds
 of eight on 8 cores. At 1,056 s a run that is 53 minutes for the linearity runs
 alone, and at the 1,818 s seen with eight runs sharing the machine it is 91
-minutes, against an aim of 30 for the whole CI run, which last took 96 minutes.
+minutes, against an aim of 30 for the whole CI run. The last whole CI run took
+about 100 minutes, 5,678 s of them in the channel's benches, against the
+120 minutes that CI allows.
 
 ## What it needs
 

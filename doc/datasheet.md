@@ -95,13 +95,13 @@ edge, which the measurement refuses.
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| ramp code errors, 16 code centres and 0.38 V, 1.02 V | 0 | 0 | 11 | 3 |
-| start-up code errors, 6 conversions after reset | 0 | 0 | 3 | 0 |
-| DNL, worst (LSB) | 0.5 | 0.88 | no figure | 0.85 |
-| INL, worst, end points (LSB) | 0.6 | 0.51 | no figure | 0.52 |
+| ramp code errors, 16 code centres and 0.38 V, 1.02 V | 0 | 0 | 6 | 5 |
+| start-up code errors, 6 conversions after reset | 0 | 0 | 2 | 0 |
+| DNL, worst (LSB) | 0.5 | 0.74 | no figure | 0.84 |
+| INL, worst, end points (LSB) | 0.6 | 0.42 | no figure | 0.52 |
 | missing codes | 0 | 0 | no figure | 0 |
-| offset sigma, worst transition, 10 seeds (mV) | 6 | | no figure | 47 (8 seeds) |
-| power, vdda and ladder (uW) | 300 | 82.4 | | |
+| offset sigma, worst transition, 10 seeds (mV) | 6 | | no figure | 35 (transition 7) |
+| power, vdda and ladder (uW) | 300 | 83.0 | | |
 
 ![Transition levels less their taps, linearity runs at the three corners](transitions.png)
 
@@ -109,27 +109,27 @@ The plot is made by `scripts/plot_transitions.py` from the three nominal
 linearity runs of the first channel (first track-and-hold, reltol 1e-3); it has
 not been made again. At tt the transitions of the circuits whose lines carry a single
 unit each at the crossing (1 to 4, 8 and 12) sit 0.3 to 0.5 LSB high, and the
-others sit within 0.2 LSB. Transition 8 lies within 0.2 mV of the centre of code 8
-in the linearity run, where the input before each conversion is another
-transition's level; the ramp at tt reads code 8 right, but with no margin. At slow_cold transitions 1
+others sit within 0.2 LSB. With the new input stage the linearity run of the
+last CI puts transition 8 at 712.5 mV (0.33 LSB high), 6.3 mV under the centre
+of code 8, against 1.2 mV with the first stage. At slow_cold transitions 1
 to 4 sit at the top of the bisection window, at least 2.2 LSB high.
 
 ### Blocks
 
 | bench | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| unit | twice a half unit against a full unit, saturated (%) | 2 | 4.22 | 4.21 | 8.32 |
-| unit | units 2 and 10 at vin = 1.0 V against ideal steps (%) | 1 | 0.23 | 0.07 | 1.20 |
-| taps | unit current at the end of the first interval against ideal taps (%) | 1 | 0.36 | 0.25 | 0.45 |
-| taps | mean tap error over the first interval (mV) | 0.4 | 3.22 | 3.33 | 3.25 |
-| track | sampled error at Nyquist slew after gain, offset and delay (mV) | 2 | 0.89 | 1.04 | 0.78 |
+| unit | twice a half unit against a full unit, saturated (%) | 2 | 4.24 | 4.26 | 8.35 |
+| unit | units 2 and 10 at vin = 1.0 V against ideal steps (%) | 1 | 0.23 | 0.07 | 1.21 |
+| taps | unit current at the end of the first interval against ideal taps (%) | 1 | 0.36 | 0.26 | 0.45 |
+| taps | mean tap error over the first interval (mV) | 0.4 | 3.23 | 3.34 | 3.26 |
+| track | sampled error at Nyquist slew after gain, offset and delay (mV) | 2 | 0.55 | 0.88 | 0.67 |
 | boot | peak across a bootstrap device, over the supply | 1 | 1.14 | 1.33 | 1.04 |
-| boot | forward bias of a bootstrap junction (mV) | 0 | 23.7 | 32.5 | 24.1 |
-| comparator | residual offset, nominal devices (nA) | 1 | 1.72 | 0.04 | 0.04 |
-| comparator_noise | noise, estimate (nA rms) | 5 | 4.76 | 4.60 | 5.46 |
-| comparator | offset sigma, 10 seeds (nA) | 1.5 | 39.0 | | |
+| boot | forward bias of a bootstrap junction (mV) | 0 | 23.5 | 32.4 | 24.1 |
+| comparator | residual offset, nominal devices (nA) | 1 | 0.04 | 0.68 | 0.04 |
+| comparator_noise | noise, estimate (nA rms) | 5 | 4.37 | 3.95 | 5.05 |
+| comparator | offset sigma, 10 seeds (nA) | 1.5 | 12.2 | | |
 | drivers | track switch open before the input switches close (ps) | 50 | 403 | 639 | 298 |
-| drivers | storage open before the mux crosses (ps) | 50 | 224 | 362 | 158 |
+| drivers | storage open before the mux crosses (ps) | 50 | 245 | 391 | 175 |
 
 The limits of the block rows are the project's own, from the budgets of the
 plan and its review.
