@@ -48,7 +48,8 @@ Vham ham 0 {vline}
 Vhbp hbp 0 {vline}
 Vhbm hbm 0 {vline}
 
-.ic v(xlad.xc1.1)=0.4375 v(xlad.xc2.1)=0.4750 v(xlad.xc3.1)=0.5125 v(xlad.xc4.1)=0.5500 v(xlad.xc5.1)=0.5875 v(xlad.xc6.1)=0.6250 v(xlad.xc7.1)=0.6625 v(xlad.xc8.1)=0.7000 v(xlad.xc9.1)=0.7375 v(xlad.xc10.1)=0.7750 v(xlad.xc11.1)=0.8125 v(xlad.xc12.1)=0.8500 v(xlad.xc13.1)=0.8875 v(xlad.xc14.1)=0.9250 v(xlad.xc15.1)=0.9625
+.include precharge.inc
+XPRE t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tap_precharge
 
 .control
 set num_threads=1

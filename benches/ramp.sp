@@ -74,11 +74,10 @@ XDUT vdda 0 vrefh vrefl vin ph_track ph_rst ph_hold ph_sel ph_trk ph_intg ph_lat
 .option reltol=3e-4 klu
 
 * The operating point of a channel full of latches does not always converge,
-* so the run starts from rest (uic) with the tap capacitors charged to their
-* levels; reset and the first conversion bring up the rest. The initial
-* condition sits on the capacitor's node inside cap_cmim, because one on the
-* tap is overridden by the uncharged capacitor behind its 55 mohm.
-.ic v(xdut.xl.xc1.1)=0.4375 v(xdut.xl.xc2.1)=0.4750 v(xdut.xl.xc3.1)=0.5125 v(xdut.xl.xc4.1)=0.5500 v(xdut.xl.xc5.1)=0.5875 v(xdut.xl.xc6.1)=0.6250 v(xdut.xl.xc7.1)=0.6625 v(xdut.xl.xc8.1)=0.7000 v(xdut.xl.xc9.1)=0.7375 v(xdut.xl.xc10.1)=0.7750 v(xdut.xl.xc11.1)=0.8125 v(xdut.xl.xc12.1)=0.8500 v(xdut.xl.xc13.1)=0.8875 v(xdut.xl.xc14.1)=0.9250 v(xdut.xl.xc15.1)=0.9625
+* so the run starts from rest (uic) with the taps precharged to their levels.
+* Reset and the first conversion bring up the rest.
+.include precharge.inc
+XPRE xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.t8 xdut.t9 xdut.t10 xdut.t11 xdut.t12 xdut.t13 xdut.t14 xdut.t15 tap_precharge
 .tran 10p {t0+20*frame} 0 100p uic
 
 * codes, read in the frame after each conversion

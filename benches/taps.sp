@@ -112,12 +112,11 @@ Vgu15 gu15 line 0
 .param tlo_start={t0+8*frame+tclk} thi_start={t0+16*frame+tclk}
 .csparam tlo={tlo} thi={thi} tlo_start={tlo_start} thi_start={thi_start}
 
-* The operating point fails at tt, so the run starts from rest with the tap
-* capacitors charged to their levels. The initial condition goes on the
-* capacitor's own node inside cap_cmim, behind its 55 mohm, because one on the
-* tap itself is overridden by the uncharged capacitor. Eight conversions at
-* each input bring the taps within 0.01 mV of their periodic state at tt.
-.ic v(xlad.xc1.1)=0.4375 v(xlad.xc2.1)=0.4750 v(xlad.xc3.1)=0.5125 v(xlad.xc4.1)=0.5500 v(xlad.xc5.1)=0.5875 v(xlad.xc6.1)=0.6250 v(xlad.xc7.1)=0.6625 v(xlad.xc8.1)=0.7000 v(xlad.xc9.1)=0.7375 v(xlad.xc10.1)=0.7750 v(xlad.xc11.1)=0.8125 v(xlad.xc12.1)=0.8500 v(xlad.xc13.1)=0.8875 v(xlad.xc14.1)=0.9250 v(xlad.xc15.1)=0.9625
+* The operating point fails at tt, so the run starts from rest with the taps
+* precharged to their levels. Eight conversions at each input bring the taps
+* within 0.01 mV of their periodic state at tt.
+.include precharge.inc
+XPRE t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tap_precharge
 .tran 10p {tend} 0 100p uic
 
 .control

@@ -59,7 +59,8 @@ XARR vdda 0 vrefl t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vrefh
 * The operating point does not converge with the control block in the deck, so the
 * run starts from rest with the taps set. The bootstrap capacitor is first charged
 * in the hold after frame 1, which is why frame 1 is not sampled.
-.ic v(xlad.xc1.1)=0.4375 v(xlad.xc2.1)=0.4750 v(xlad.xc3.1)=0.5125 v(xlad.xc4.1)=0.5500 v(xlad.xc5.1)=0.5875 v(xlad.xc6.1)=0.6250 v(xlad.xc7.1)=0.6625 v(xlad.xc8.1)=0.7000 v(xlad.xc9.1)=0.7375 v(xlad.xc10.1)=0.7750 v(xlad.xc11.1)=0.8125 v(xlad.xc12.1)=0.8500 v(xlad.xc13.1)=0.8875 v(xlad.xc14.1)=0.9250 v(xlad.xc15.1)=0.9625
+.include precharge.inc
+XPRE t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tap_precharge
 
 .control
 set num_threads=1
