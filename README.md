@@ -100,8 +100,8 @@ about 96 minutes on 8 cores):
 
 `make bench BENCH=unit CORNER=slow_cold` runs one bench at one corner,
 `make linearity` the bisection at the typical corner, and `make crossings` the
-block benches at the crossings of the specification's ranges (outside CI; not
-run yet).
+block benches at the crossings of the specification's ranges (outside CI; the
+results are in `doc/crossings.md`).
 
 ## Tree
 

@@ -23,8 +23,9 @@ Every bench of the `crossings` target was run at every crossing on the channel
 as it stands (new input stage with the detach output of the drivers, repaired
 bootstrap), from the schematics with nominal devices, one run each:
 
-signoff sim crossings/rubato_crossings.toml BENCH --corner CORNER --samples 0
---out build/crossings_runs/BENCH_CORNER
+```
+signoff sim crossings/rubato_crossings.toml BENCH --corner CORNER --samples 0 --out build/crossings_runs/BENCH_CORNER
+```
 
 All 28 runs finished and gave their figures. The drivers bench found its
 operating point by source stepping after gmin stepping failed at every

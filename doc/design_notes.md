@@ -530,6 +530,14 @@ for eight conversions and reads conversions 8 and 16 (tt: 0.36 % and 3.22 mV,
 against 3.11 to 3.20 mV from the operating point at slow_cold and fast_hot
 before). The ramp at tt still reads every code right (80.8 uW against 82.4).
 
+The capacitor's node is named after the schematic's instance (`xc1`), so the
+initial condition found no node in the extracted ladder, where Magic numbers
+its devices, and ngspice ignored it. The five benches now include
+`precharge.inc`, which holds each tap at its level through a 1 ohm switch for
+the first 200 ps and then lets go. That charges the capacitor behind its 55
+mohm whatever the netlist calls it. The taps bench at tt reads 0.355 % and
+3.222 mV with it (schematic), as with the initial condition.
+
 ## Input stage with the swap on small nodes in the channel
 
 The stage of the plan was built again: a pMOS series switch (XJP, XJM) joins
