@@ -114,10 +114,13 @@ RAIL_VSSA = (-1.7, -1.0)
 TALLEST = max(microns(size['w']) for size in (M1_SIZE, M4_SIZE, M2N_SIZE, M2P_SIZE, M3N_SIZE, M3P_SIZE))
 RAIL_VDDA = (TALLEST + 0.7, TALLEST + 1.3)
 BUS_Y0 = 3.8
+# The input switches' phases move in opposite directions when the units take
+# the held input. A guard keeps in_p off the hold bus, so that each couples to
+# it about equally and their kicks cancel.
 # All lines fall together at the hold release, so a line beside another line
 # sees less load than one beside a fixed net. Each pair therefore has its
 # partner on one side and a fixed net on the other (t16 or a vssa guard).
-BUSES = (['local', 'rst', 'tap_n', 'tap_p', 'in_n', 'in_p', 'hold']
+BUSES = (['local', 'rst', 'tap_n', 'tap_p', 'in_n', 'in_p', 'guardh', 'hold']
          + ['t%d' % k for k in range(17)]
          + ['g3p', 'g3m', 'guard3', 'g2p', 'g2m', 'guard2', 'g1p', 'g1m', 'guard1',
             'hap', 'ham', 'guarda', 'hbp', 'hbm', 'guardb'])

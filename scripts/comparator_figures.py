@@ -62,19 +62,27 @@ NOISE_NAMES = ["noise_gm_us", "noise_output_uv"]
 
 
 def offset_figures(values):
-    middle, resolution = residual(values["offset_low_na"], values["offset_high_na"],
-                                  values["offset_window_na"], values["offset_rounds"])
-    return {
-        "residual_na": middle,
-        "residual_resolution_na": resolution,
-        "decision_ok": decision_ok(values["decision_supply"], values["decision_first_max"],
-                                   values["decision_pos_min"], values["decision_neg_max"]),
-        "settle_pct": settle_pct(values["settle_cascode_na"], values["settle_store_na"]),
-    }
+    """Figures of the comparator bench, and the reasons for any that were refused.
+
+    The decisions and the settling come from their own conversions, so a
+    refused offset bisection leaves them standing and only drops the residual."""
+    results = {}
+    refused = []
+    try:
+        middle, resolution = residual(values["offset_low_na"], values["offset_high_na"],
+                                      values["offset_window_na"], values["offset_rounds"])
+        results["residual_na"] = middle
+        results["residual_resolution_na"] = resolution
+    except MeasureError as error:
+        refused.append(f"residual_na: {error}")
+    results["decision_ok"] = decision_ok(values["decision_supply"], values["decision_first_max"],
+                                         values["decision_pos_min"], values["decision_neg_max"])
+    results["settle_pct"] = settle_pct(values["settle_cascode_na"], values["settle_store_na"])
+    return results, refused
 
 
 def noise_figures(values):
-    return {"noise_na_rms_estimate": noise_na(values["noise_gm_us"], values["noise_output_uv"])}
+    return {"noise_na_rms_estimate": noise_na(values["noise_gm_us"], values["noise_output_uv"])}, []
 
 
 MODES = {"offset": (OFFSET_NAMES, offset_figures), "noise": (NOISE_NAMES, noise_figures)}
@@ -85,11 +93,15 @@ def main():
         sys.exit("usage: comparator_figures.py offset|noise RUN_LOG")
     names, compute = MODES[sys.argv[1]]
     try:
-        results = compute(read_required(open(sys.argv[2]).read(), names))
+        results, refused = compute(read_required(open(sys.argv[2]).read(), names))
     except (OSError, MeasureError) as error:
         sys.exit(f"comparator_figures: {error}")
     for name, value in results.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+    # A refused figure is left out of the output, so its row has no value and fails.
+    for reason in refused:
+        print(f"comparator_figures: refused {reason}", file=sys.stderr)
 
 
 if __name__ == "__main__":

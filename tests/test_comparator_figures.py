@@ -85,11 +85,23 @@ def test_settling_either_side():
         comparator_figures.settle_pct(0, 693)
 
 
-def test_edge_case_file_gives_no_figure():
+def test_edge_case_file_gives_no_residual():
     result = run(CASES / "comparator_edge.log")
-    assert result.returncode != 0
+    assert result.returncode == 0, result.stderr
     assert "edge" in result.stderr
-    assert "residual_na" not in result.stdout
+    values = figures(result.stdout)
+    assert "residual_na" not in values
+    assert "residual_resolution_na" not in values
+    assert values["decision_ok"] == 1
+    assert values["settle_pct"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_edge_with_inverted_decisions_reads_wrong():
+    result = run(CASES / "comparator_edge_inverted.log")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert "residual_na" not in values
+    assert values["decision_ok"] == 0
 
 
 def test_failed_or_missing_measure_fails(tmp_path):

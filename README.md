@@ -134,15 +134,19 @@ vrefh) are described in `doc/datasheet.md` and were reviewed again
 
 ## Status
 
-The channel is a first cut on schematics. The sigma array (17,665 um2) and the
-ladder (14,922 um2, 9,985 of it tap capacitors) are drawn by `layout/draw.py`
-and pass DRC and LVS in their own configurations of kind analog
-(`signoff/rubato_array.toml`, `signoff/rubato_ladder.toml`, layouts in
-`doc/layout_*.png`), but the channel benches still simulate their schematics:
-with both blocks extracted the ramp at tt reads 10 codes wrong, each one low
-(`doc/design_notes.md`, Extracted array in the channel). The repairs of the plan in `doc/architecture.md` (equal intervals, line
-hold in both intervals, input stage with the swap on small nodes, repaired
-bootstrap, stiffer ladder) were built and measured at block level. The
-repaired bootstrap is in the channel; the rest waits until it converts with
-them, as `doc/design_notes.md` records. The open rows and parts, with their best
+The sigma array (18,212 um2) and the ladder (14,922 um2, 9,985 of it tap
+capacitors) are drawn by `layout/draw.py` and pass DRC and LVS in their own
+configurations of kind analog (`signoff/rubato_array.toml`,
+`signoff/rubato_ladder.toml`, layouts in `doc/layout_*.png`). Every bench that
+holds them simulates their extraction, and the other blocks from their
+schematics. The drawn wiring costs the channel its accuracy at tt: the ramp
+there reads 9 codes wrong, where the schematics read none
+(`doc/design_notes.md`, Extracted array with the new input stage).
+
+The repairs of the plan in `doc/architecture.md` were built and measured at
+block level. The repaired bootstrap and the input stage with the swap on small
+nodes are in the channel. The equal intervals, the line hold in both intervals
+and the stiffer ladder put more codes wrong in the ramp than the timing and
+ladder they were to replace, so they wait, as `doc/design_notes.md` records.
+The open rows and parts, with their best
 figures, are in `signoff/pending`, which CI prints.

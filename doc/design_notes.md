@@ -365,6 +365,62 @@ schematic, with taps 5 and 6 about 20 mV low. A wider line pitch (3 um) and a
 guard between in_p and hold changed which codes failed, not how many (9). The
 channel benches therefore still simulate the schematics of both blocks.
 
+## Extracted array with the new input stage
+
+We ran the channel again on the extracted array and ladder once the new input
+stage was in (scratch configuration with both `layout` keys, `signoff sim`).
+The ramp read 9 codes wrong at tt (codes 1, 2, 4, 7, 8 and 12 to 15, each one
+low) at 108 uW, where the schematics read none at 83 uW. The linearity run at
+tt gave 1.47 LSB of DNL and 1.30 LSB of INL with no missing code. Its
+transitions against the ideal levels, beside a run of the same bench on the
+schematics (`linearity`, tt, nominal devices, before the hold guard below):
+
+| transition | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| schematics (mV) | 6.7 | 8.0 | 10.6 | 8.6 | -11.8 | -11.8 | -13.8 | 12.5 | -11.2 | -9.9 | -8.0 | 9.9 | -5.4 | -5.4 | -5.4 |
+| extracted (mV) | 29.8 | 24.0 | 18.9 | 32.3 | 5.4 | 14.4 | 34.9 | 45.8 | 10.6 | 1.6 | -14.4 | 41.9 | 35.5 | 29.1 | 37.4 |
+
+The drawn blocks raise the transitions by 23 mV on average, twice what they do
+to the array alone (below), so the lines and their stages take part.
+
+The `array` bench, on ideal taps and lines, shows what the drawing does to the
+array alone. Its crossings moved up 11 mV on average (from -1.6 to +18.4 mV)
+and spread 0.81 LSB against 0.45 on the schematic. The saturated units carry
+15 to 17% more current, since Magic finds 6.1 to 6.4 fF of wiring on a full
+unit's source and 3.4 fF on a half unit's, against the 1 and 0.5 fF of the
+schematic estimate. The held input came out 3.1 mV lower at 0.38 V, 7.8 mV
+lower at mid-scale and 12.6 mV lower at 1.02 V. Part of that was the bus
+order. in_p ran beside the hold bus and coupled 26.9 fF to it, against 12.55 fF
+from in_n, so the input switches pulled the held input down by about 5.5 mV as
+they closed. A vssa guard between in_p and hold brings in_p to 14.1 fF and
+lowers the array's crossings by 4.7 mV, but the spread (0.81 LSB) and the
+ramp's count (9 wrong at tt, now with code 2 right and code 10 one high) stay.
+The guard is kept. With it the ramp reads 13 codes wrong at slow_cold and 7
+at fast_hot.
+
+To find the rest, we edited copies of the extracted array netlist and ran the
+ramp at tt with the extracted ladder:
+
+| array netlist | codes wrong at tt |
+|---|---|
+| as extracted | 9 |
+| no wiring capacitance at all | 0 |
+| only the wiring that touches a line | 5 |
+| only the wiring that touches a unit source | 1 |
+| only the wiring of the phases, hold and taps | 3 |
+| every capacitance to a unit gate removed | 8 |
+| every line-to-line coupling moved to ground | 6 |
+| line couplings to other nets moved to ground | 9 |
+| every device at pre_layout=1 | 9 |
+
+On the schematic, 45 fF from each line to ground (in place of 8 fF) still reads
+every code right. A drawing with a vssa guard between every two lines (array
+57.5 um high) read 9 codes wrong at tt, other codes than before. So no one term
+is to blame. The wiring adds several shifts of 0.1 to 0.3 LSB to a schematic
+whose crossings already spread 0.45 LSB from the step dependence of the unit,
+and that spread leaves no room for them. The channel benches now simulate the
+extracted array and ladder, so the channel rows report the drawn blocks.
+
 ## Stiffer ladder against the reference rails
 
 The 94 uA ladder with 250 fF taps, put into the tree as drawn, missed both tap
