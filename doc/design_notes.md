@@ -712,3 +712,74 @@ attempt at the equal intervals in the channel (after the first channel and the
 second attempt above). The channel keeps the first timing; what the equal
 intervals need first is a unit whose saturated current does not depend on its
 gate step (`unit`, half ratio 4.8 % at tt with this timing).
+
+## Comparator noise at fast_hot
+
+`comparator_noise` read 4.37 nA at tt, 3.95 nA at slow_cold and 5.05 nA at
+fast_hot against 5 nA (schematic). In a scratch copy of the bench at fast_hot
+we saved the spectrum of every noise generator and integrated each over the
+bench's band of 10 MHz to 100 GHz. The per-device totals that ngspice prints in
+its integrated plot cannot be used here: for the nearly flat spectra of the
+switches they come out larger than the whole (6.1 mV for XSLN against 1.42 mV
+in all), while our integration of the same spectra adds up to the total within
+0.2%. The shares of the output noise power at fast_hot are:
+
+| devices | share | main generator |
+|---|---|---|
+| diode switches, nMOS (XSLN, XSRN) | 57.8% | channel noise |
+| storage devices (XML, XMR) | 19.4% | induced gate noise 12.4%, channel 5.6% |
+| sources (XBL, XBR) | 13.2% | channel noise |
+| cascodes (XKP, XKM) | 5.2% | channel noise |
+| straight drain mux (XSDL, XSDR) | 2.4% | channel noise |
+| all others | 2.0% | |
+
+72% of the power lies above 1 GHz, which is the band of the nMOS switch's
+resistance on the storage gate. The switch term is a kT/C sampled on the gate,
+so it does not depend on the switch's size, and a wider switch would only push
+part of it above the bench's 100 GHz. Every term is a gate voltage that the
+bench refers to the input through the storage gm, so a lower gm lowers the
+switch term in proportion, and the storage and source terms by roughly its
+root. Larger cross-coupled capacitors are a weak lever (4.57 nA at fast_hot
+with 3.5 um sides, twice the area), which suggests that most of the switch
+term sits on the gate capacitance itself.
+
+Besides the bench rows we read two figures in a scratch copy of the
+`comparator` bench with four more paths: the threshold after a conversion at
+-20 nA and after one at +20 nA (the memory, read from the side difference 6 ns
+after the crossing as in `comparator_offset.md`), and the side difference per nA of line difference
+9 ns after the crossing, 1 ns before the latch strobe (the regeneration). The
+table gives the noise estimate (`comparator_noise`), the settling figure of the
+`comparator` bench and these two, at tt, slow_cold and fast_hot, all
+schematic. The
+`comparator` bench reads right decisions in every case below where it was run,
+with a residual of +0.04 nA at the three corners (+0.68 nA at slow_cold before).
+
+| build | noise (nA) | settling (%) | memory (nA) | regeneration (mV/nA) |
+|---|---|---|---|---|
+| storage 0.15/1.5 um, caps 2.5 um (committed) | 4.37, 3.95, 5.05 | 5.0, 9.7, 3.2 | 1.37, 1.72, 0.04 | 65, 40, 73 |
+| caps 3.5 um | 4.01, 3.76, 4.57 | not run | 12.5 at tt | 16 at tt |
+| 1: storage 0.15/2 um | 3.75, 3.60, 4.29 | 7.3, 14.3, 4.9 | 0.59, 0.96, 0.00 | 23, 16, 20 |
+| 2: storage 0.15/1.75 um | 4.03, 3.75, 4.63 | not run | 0.99, 2.51, 0.01 | 37, 25, 35 |
+| 3: storage 0.15/2 um, caps 2.2 um | 3.91, 3.68, 4.50 | 7.3, 14.1, 4.9 | 0.16, 1.55, 0.00 | 21, 16, 18 |
+
+The larger capacitors slow the differential settling of the tracking state, so
+the memory grows almost tenfold, and they were not taken further. Attempt 1 met
+the noise row with 14% to spare, and the ramp read every code right at tt
+(83.0 uW), but 8 codes wrong at slow_cold (codes 1 to 6, 8 and 12) against 6
+for the committed build, run again for the comparison (codes 1 to 5 and 8). Its gate is a
+third larger and its gm 11% lower, so the storage settles more slowly
+(settling figure) and the regeneration 1 ns before the strobe is a third of
+what it was. Attempt 2 keeps more of the regeneration, but its memory at
+slow_cold is half as large again, so it got no channel run. Attempt 3 takes
+back some of the differential capacitance of attempt 1 and keeps its memory
+below the committed one at every corner. The ramp read every code right at tt
+and 5 codes wrong at fast_hot (codes 4, 5, 6, 8 and 9 one high, as committed),
+but 7 at slow_cold (code 12 low in addition to the committed six).
+
+Every attempt met the noise row, but attempts 1 and 3 added codes wrong at
+slow_cold and attempt 2 made the memory worse there, so the committed
+comparator stays as it was and the row stays open. The longer storage devices
+settle and regenerate more slowly at the low storage current of slow_cold,
+which is the likely cause of the extra codes, although we did not show it. A
+lower gm at fast_hot alone, from a storage current that rises less across the
+corners, is the next thing to try.
