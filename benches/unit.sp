@@ -86,13 +86,13 @@ XM4A source rst vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 XM4B source rst vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC1A source vssa cap_cmim w=4.04u l=4.04u
 XC1B source vssa cap_cmim w=4.04u l=4.04u
-XCs source vssa cparasitic c=1f
+XCs source vssa cparasitic c=6.3f $ the source wiring extraction finds on a drawn full unit (6.1 to 6.4 fF)
 .ends reference
 .subckt reference_half line gate rst vssa
 XM1 line gate source vssa sg13_lv_nmos w=0.5u l=0.25u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM4 source rst vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC1 source vssa cap_cmim w=4.04u l=4.04u
-XCs source vssa cparasitic c=0.5f
+XCs source vssa cparasitic c=3.4f $ as on a drawn half unit
 .ends reference_half
 
 * ideal gate steps, from the tap to whatever the input node holds

@@ -114,7 +114,7 @@ results are in `doc/crossings.md`).
 | `scripts/` | code errors, DNL, INL, missing codes and the window check (`measure.py`), array crossings (`crossings.py`), bootstrap stress (`boot_stress.py`), tap errors (`tap_errors.py`), the track-and-hold fit (`track_fit.py`), comparator offset, decisions, settling and noise (`comparator_figures.py`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes |
-| `tests/` | unit tests of the measurements, with their cases |
+| `tests/` | unit tests of the measurements, with their cases, and the planted faults: the swap mux with its straight and crossed gates exchanged (caught by the `comparator` bench's decisions) and one ladder tap drawn on the wrong segment (caught by LVS) |
 
 ## Departures from the specification's block list
 
