@@ -421,6 +421,14 @@ whose crossings already spread 0.45 LSB from the step dependence of the unit,
 and that spread leaves no room for them. The channel benches now simulate the
 extracted array and ladder, so the channel rows report the drawn blocks.
 
+The `unit` bench compares units of the array with reference units that get
+ideal gate steps. On the extracted array its references, which kept the
+schematic's 1 fF of source wiring, read the tap 2 and tap 10 units 13 to 15%
+strong, which is the drawn units' extra 5 fF and not their gate step. The
+references now carry 6.3 fF (full) and 3.4 fF (half), as extraction finds on a
+drawn unit, and the row reads 0.69% at tt, 0.46% at slow_cold and 2.25% at
+fast_hot against 1%.
+
 ## Stiffer ladder against the reference rails
 
 The 94 uA ladder with 250 fF taps, put into the tree as drawn, missed both tap
