@@ -23,29 +23,33 @@ clk 200 MHz ─► rubato_ctrl (SystemVerilog) ─► rubato_drivers ─► T/H,
 
 ## Results
 
-Figures from one whole CI run (`.ci/run` in a clean clone, about 100 minutes on
-8 cores) on the schematics, nominal devices unless the row says seeds. The drawn
-array and ladder are not yet in the channel benches. The full table of every
-row and corner is `build/signoff/rubato/spec/table.md` after `make test`.
+Figures from one whole CI run (`.ci/run` of commit 571313e in a clean clone,
+92 minutes on 8 cores), with the extracted array and ladder and the other
+blocks' schematics, nominal devices unless the row says seeds. The full table
+of every row and corner is `build/signoff/rubato/spec/table.md` after
+`make test`.
 
 | figure | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| ramp code errors (18 conversions) | 0 | 0 | 6 | 5 | met at tt, open at the corners |
-| start-up code errors (6 conversions after reset) | 0 | 0 | 2 | 0 | open at slow_cold |
-| DNL, worst (LSB) | 0.5 | 0.74 | no figure | 0.84 | open |
-| INL, worst, end points (LSB) | 0.6 | 0.42 | no figure | 0.52 | open at slow_cold |
-| missing codes | 0 | 0 | no figure | 0 | open at slow_cold |
-| offset sigma of a transition, 10 seeds (mV) | 6 | | no figure | 35 (transition 7) | open |
-| power, vdda and ladder (uW) | 300 | 83.0 | | | met (row at tt) |
+| ramp code errors (18 conversions) | 0 | 9 | 13 | 7 | open |
+| start-up code errors (6 conversions after reset) | 0 | 3 | 4 | 3 | open |
+| DNL, worst (LSB) | 0.5 | 1.46 | no figure | 1.95 | open |
+| INL, worst, end points (LSB) | 0.6 | 1.33 | no figure | 1.82 | open |
+| missing codes | 0 | 0 | no figure | 1 | open |
+| offset sigma of a transition, 10 seeds (mV) | 6 | | no figure | no figure | open |
+| power, vdda and ladder (uW) | 300 | 108.4 | | | met (row at tt) |
 | comparator offset sigma, 10 seeds (nA) | 1.5 | 12.2 | | | open |
 | DNL at 50 MS/s, stretch (LSB) | 0.5 | no figure | | | printed only |
 | SNDR near Nyquist, model (dB) | 23 | | | | model not built |
 
 "No figure" means that the linearity bisection ended transitions on its
-window's edge (transitions 1 to 4 at slow_cold, in every seed there, and
-transition 1 of the 50 MS/s run), which the measurement refuses. The fast_hot
-offset is the sample standard deviation over the ten seeds, computed from the
-transitions that the run printed.
+window's edge, which the measurement refuses: transitions 1 to 7 at slow_cold,
+and in every slow_cold seed and six of the ten fast_hot seeds; transitions 1
+to 4 and 8 of the 50 MS/s run. On the schematics of the array and ladder, the
+whole CI run of commit d400d6b read 0, 6 and 5 codes wrong in the ramp, 0.74
+and 0.84 LSB of DNL and 0.42 and 0.52 LSB of INL (tt and fast_hot) at 83.0 uW.
+What the wiring of the drawn blocks does is traced in `doc/design_notes.md`
+(Extracted array with the new input stage).
 
 Corners: tt is typical at 1.2 V and 27 C, slow_cold is ss at 1.08 V and -20 C,
 fast_hot is ff at 1.32 V and 85 C.
@@ -69,9 +73,11 @@ switches and drain mux. A whole `signoff run` makes 24 linearity runs (three cor
 ten seeds at each of slow_cold and fast_hot, the 50 MS/s stretch), three rounds
 of eight on 8 cores. At 1,056 s a run that is 53 minutes for the linearity runs
 alone, and at the 1,818 s seen with eight runs sharing the machine it is 91
-minutes, against an aim of 30 for the whole CI run. The last whole CI run took
-about 100 minutes, 5,678 s of them in the channel's benches, against the
-120 minutes that CI allows.
+minutes, against an aim of 30 for the whole CI run. The last whole CI run, with
+the extracted array and ladder, took 92 minutes, 5,139 s of them in the spec
+rows' benches and 316 s in the planted fault, against the 120 minutes that CI
+allows. The extraction costs no measurable time: a linearity run at tt with
+both blocks extracted took about 20 CPU minutes, as on the schematics.
 
 ## What it needs
 

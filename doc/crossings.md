@@ -31,11 +31,12 @@ All 28 runs finished and gave their figures. The drivers bench found its
 operating point by source stepping after gmin stepping failed at every
 crossing, as it does at slow_cold and fast_hot.
 
-The columns tt, slow_cold and fast_hot are from the last whole CI run (the
-README and datasheet figures), whose circuits are those run here. The array
-spread, the ramp power at slow_cold and fast_hot, the decisions and the
-hold-to-detach gap are not printed in those two documents and are read from
-the same run's logs. The hold-to-detach gap has no row and is given because
+The columns tt, slow_cold and fast_hot are from the whole CI run of commit
+d400d6b, whose circuits are those run here, with the array and ladder from
+their schematics as in these crossing runs; the array spread, the ramp power
+at slow_cold and fast_hot, the decisions and the hold-to-detach gap are read
+from that run's logs. The channel has since taken the extracted array and
+ladder into its benches, and the crossings have not been run that way. The hold-to-detach gap has no row and is given because
 the detach output is new.
 
 | bench, figure | limit | ss_cold_high | ff_hot_low | ss_cold_passives_fast | ff_hot_passives_slow | tt | slow_cold | fast_hot |
@@ -64,8 +65,8 @@ reads steps 16 and 17 right. The codes read wrong were:
 | ff_hot_low | 8: 9, 9: 10, 12: 11 |
 | ss_cold_passives_fast | 1: 0, 2: 0, 3: 1, 4: 1, 5: 2, 8: 7, 12: 11 |
 | ff_hot_passives_slow | 4: 5, 5: 6, 6: 7, 8: 9, 9: 10 |
-| slow_cold (CI run) | 1: 0, 2: 0, 3: 1, 4: 1, 5: 2, 8: 7 |
-| fast_hot (CI run) | 4: 5, 5: 6, 6: 7, 8: 9, 9: 10 |
+| slow_cold (CI run of d400d6b) | 1: 0, 2: 0, 3: 1, 4: 1, 5: 2, 8: 7 |
+| fast_hot (CI run of d400d6b) | 4: 5, 5: 6, 6: 7, 8: 9, 9: 10 |
 
 With the first input stage and the first track-and-hold the crossings read 3,
 3, 11 and 6 codes wrong, and that bootstrap reached 1.31 to 1.43 times the

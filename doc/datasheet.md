@@ -86,50 +86,67 @@ code[3:0] and valid.
 
 ## Results
 
-All figures are simulations of the schematics (the drawn array and ladder are
-not yet in the channel benches) from one whole CI run (`make test`, the
-`signoff run` of `signoff/rubato.toml`); nominal devices unless a row says
+All figures are from one whole CI run (`make test`, the `signoff run` of
+`signoff/rubato.toml`, commit 571313e), with the extracted array and ladder and
+the other blocks from their schematics; nominal devices unless a row says
 seeds. Unmet rows are listed with their reasons in `signoff/pending`. "No
 figure" means that the linearity bisection ended transitions on its window's
-edge, which the measurement refuses.
+edge, which the measurement refuses. The schematic column gives the same row
+from the whole CI run of commit d400d6b, with the array and ladder simulated
+from their schematics.
 
-| figure | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| ramp code errors, 16 code centres and 0.38 V, 1.02 V | 0 | 0 | 6 | 5 |
-| start-up code errors, 6 conversions after reset | 0 | 0 | 2 | 0 |
-| DNL, worst (LSB) | 0.5 | 0.74 | no figure | 0.84 |
-| INL, worst, end points (LSB) | 0.6 | 0.42 | no figure | 0.52 |
-| missing codes | 0 | 0 | no figure | 0 |
-| offset sigma, worst transition, 10 seeds (mV) | 6 | | no figure | 35 (transition 7) |
-| power, vdda and ladder (uW) | 300 | 83.0 | | |
+| figure | limit | tt | slow_cold | fast_hot | schematics, tt / slow_cold / fast_hot |
+|---|---|---|---|---|---|
+| ramp code errors, 16 code centres and 0.38 V, 1.02 V | 0 | 9 | 13 | 7 | 0 / 6 / 5 |
+| start-up code errors, 6 conversions after reset | 0 | 3 | 4 | 3 | 0 / 2 / 0 |
+| DNL, worst (LSB) | 0.5 | 1.46 | no figure | 1.95 | 0.74 / no figure / 0.84 |
+| INL, worst, end points (LSB) | 0.6 | 1.33 | no figure | 1.82 | 0.42 / no figure / 0.52 |
+| missing codes | 0 | 0 | no figure | 1 | 0 / no figure / 0 |
+| offset sigma, worst transition, 10 seeds (mV) | 6 | | no figure | no figure | / no figure / 35 |
+| power, vdda and ladder (uW) | 300 | 108.4 | | | 83.0 |
 
-![Transition levels less their taps, linearity runs at the three corners](transitions.png)
+At slow_cold the bisection ends transitions 1 to 7 on its window's edge, in
+the nominal run and in every seed. At fast_hot six of the ten seeds end one to
+three transitions there, so the offset sigma has no figure.
 
-The plot is made by `scripts/plot_transitions.py` from the three nominal
-linearity runs of the first channel (first track-and-hold, reltol 1e-3); it has
-not been made again. At tt the transitions of the circuits whose lines carry a single
-unit each at the crossing (1 to 4, 8 and 12) sit 0.3 to 0.5 LSB high, and the
-others sit within 0.2 LSB. With the new input stage the linearity run of the
-last CI puts transition 8 at 712.5 mV (0.33 LSB high), 6.3 mV under the centre
-of code 8, against 1.2 mV with the first stage. At slow_cold transitions 1
-to 4 sit at the top of the bisection window, at least 2.2 LSB high.
+![Transition levels less their taps, linearity runs at tt and fast_hot](transitions.png)
+
+The plot is made by `scripts/plot_transitions.py` from the nominal linearity
+runs at tt and fast_hot of the CI run above and from a `signoff sim` run of the
+same bench at tt with the array and ladder from their schematics. On the
+schematics every transition lies within 0.37 LSB of its tap. The drawn blocks
+raise the transitions by 0.54 LSB on average at tt, and transitions 7, 8, 12,
+13 and 15 sit 0.8 to 1.1 LSB above their taps.
 
 ### Blocks
 
 | bench | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| unit | twice a half unit against a full unit, saturated (%) | 2 | 4.24 | 4.26 | 8.35 |
-| unit | units 2 and 10 at vin = 1.0 V against ideal steps (%) | 1 | 0.23 | 0.07 | 1.21 |
-| taps | unit current at the end of the first interval against ideal taps (%) | 1 | 0.36 | 0.26 | 0.45 |
-| taps | mean tap error over the first interval (mV) | 0.4 | 3.23 | 3.34 | 3.26 |
-| track | sampled error at Nyquist slew after gain, offset and delay (mV) | 2 | 0.55 | 0.88 | 0.67 |
+| array | spread of the 15 crossings about the end-point line (LSB) | 0.1 | 0.81 | 1.20 | 0.99 |
+| unit | twice a half unit against a full unit, saturated (%) | 2 | 4.94 | 4.83 | 8.56 |
+| unit | units 2 and 10 at vin = 1.0 V against ideal steps (%) | 1 | 0.69 | 0.46 | 2.25 |
+| taps | unit current at the end of the first interval against ideal taps (%) | 1 | 0.52 | 0.72 | 0.50 |
+| taps | mean tap error over the first interval (mV) | 0.4 | 4.21 | 4.61 | 3.80 |
+| track | sampled error at Nyquist slew after gain, offset and delay (mV) | 2 | 0.57 | 0.87 | 0.66 |
 | boot | peak across a bootstrap device, over the supply | 1 | 1.14 | 1.33 | 1.04 |
-| boot | forward bias of a bootstrap junction (mV) | 0 | 23.5 | 32.4 | 24.1 |
+| boot | forward bias of a bootstrap junction (mV) | 0 | 23.7 | 31.2 | 24.1 |
 | comparator | residual offset, nominal devices (nA) | 1 | 0.04 | 0.68 | 0.04 |
 | comparator_noise | noise, estimate (nA rms) | 5 | 4.37 | 3.95 | 5.05 |
 | comparator | offset sigma, 10 seeds (nA) | 1.5 | 12.2 | | |
 | drivers | track switch open before the input switches close (ps) | 50 | 403 | 639 | 298 |
 | drivers | storage open before the mux crosses (ps) | 50 | 245 | 391 | 175 |
+
+The array, unit, taps, track and boot rows simulate the extracted array and
+ladder. The comparator, comparator_noise and drivers rows do not use them.
+
+### Area
+
+| block | area (um2) | from |
+|---|---|---|
+| sigma array | 18,212 | drawn (364.5 x 50.0 um) |
+| ladder | 14,922 | drawn (139.5 x 107.0 um), 9,985 of it tap capacitors |
+
+The other blocks are not drawn yet.
 
 The limits of the block rows are the project's own, from the budgets of the
 plan and its review.
