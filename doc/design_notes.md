@@ -414,7 +414,19 @@ ramp at tt with the extracted ladder:
 | every device at pre_layout=1 | 9 |
 
 On the schematic, 45 fF from each line to ground (in place of 8 fF) still reads
-every code right. A drawing with a vssa guard between every two lines (array
+every code right. Schematic copies with the estimated wire loads raised to the
+totals that extraction finds, one group after another, read (ramp at tt,
+schematics of both blocks):
+
+| estimated wire loads in the schematic | codes wrong at tt |
+|---|---|
+| sources 6.3 fF (full unit) and 3.4 fF (half unit) | 0 |
+| and gates 5.5 fF and 4.0 fF | 2 (codes 4 and 5 one high) |
+| and lines 45 fF | 3 (code 4 one high, 8 and 12 one low) |
+| and hold 95 fF | 3 (the same) |
+
+So the loads to ground explain about a third of the errors, and the couplings
+between the drawn nets the rest. A drawing with a vssa guard between every two lines (array
 57.5 um high) read 9 codes wrong at tt, other codes than before. So no one term
 is to blame. The wiring adds several shifts of 0.1 to 0.3 LSB to a schematic
 whose crossings already spread 0.45 LSB from the step dependence of the unit,
