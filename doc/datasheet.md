@@ -30,7 +30,8 @@ A unit integrates on its tap for one cycle (c2) and on the held input for two
 both intervals, which cancels the offset of the sigmoid at the decision. With
 two, the ramp at tt read the code centres near both ends of the range one code
 low, because every transition sat 0.3 to 0.6 LSB high; with one, the ramp at tt
-reads every code right. The cause of the high transitions is not settled. The
+reads every code right on the schematics (9 codes wrong with the extracted
+array and ladder, see Results). The cause of the high transitions is not settled. The
 comparator stores the line currents with a lag of about 2 ns, and the unit
 drains step from vdda to the cascode level between the two intervals, and both
 push the transitions up. The shorter first interval costs margin at slow_cold,
