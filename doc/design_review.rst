@@ -44,12 +44,12 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
      - M1 takes its channel charge from the tap at reset and returns it early in the first interval; the reference moves 1.1 to 3.4 LSB.
      - serious
      - M1 is 0.25 um2 of gate (two 0.5/0.25 um slices) and every tap has 1 pF. The half units step to vrefh instead of tap 8.
-     - ``taps`` (started from rest, eight conversions at each input): unit current at the end of the first interval on the ladder against ideal taps, 0.36% at tt, 0.25% at slow_cold, 0.45% at fast_hot against 1% (met); the mean tap error over the interval is 3.22, 3.33 and 3.25 mV against 0.4 mV (open).
+     - ``taps`` (started from rest, eight conversions at each input, extracted array and ladder, CI run of 571313e): unit current at the end of the first interval on the ladder against ideal taps, 0.52% at tt, 0.72% at slow_cold, 0.50% at fast_hot against 1% (met); the mean tap error over the interval is 4.21, 4.61 and 3.80 mV against 0.4 mV (open; 3.22, 3.33 and 3.25 mV on the schematics).
    * - B2
      - With one LSB circuit the comparator noise is 0.5 to 1.2 LSB rms.
      - serious
      - The LSB is split into ha and hb; the comparator's storage devices run at about 0.7 uA with W/L 0.1 and 10 fF of cross coupling.
-     - ``comparator_noise``: noise estimate from .noise at the decision's line current, 4.76 nA rms at tt, 4.60 at slow_cold, 5.46 at fast_hot, each an estimate. Over 5 nA at fast_hot (open).
+     - ``comparator_noise``: noise estimate from .noise at the decision's line current, 4.37 nA rms at tt, 3.95 at slow_cold, 5.05 at fast_hot with the new input stage (CI run of 571313e), each an estimate; 5.52 nA at ss_cold_passives_fast (``doc/crossings.md``). Over 5 nA at fast_hot (open). Three attempts on the storage devices met the row and were not kept (``doc/design_notes.md``, Comparator noise at fast_hot).
    * - B3
      - cap_cmim mismatch over a 0.048 Isat/LSB slope gives 5.3 to 5.7 mV of offset sigma at fast_hot.
      - serious
@@ -59,7 +59,7 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
      - At ff, 85 C, 1.08 V the line window is 0.95 to 0.98 V and a line at vdda - 0.2 V lets half units conduct backwards.
      - serious
      - The cascode nodes sit at a replica of vdda - 0.25 V: 0.93 V at tt, 0.86 V at slow_cold, 0.99 V at fast_hot (``comparator``, operating point).
-     - The crossing ff/1.08 V/85 C has not been run (open, ``crossings``).
+     - ``ff_hot_low`` in ``doc/crossings.md`` (schematics, new input stage): the comparator decides right with a residual of 0.04 nA, and the ramp reads codes 8, 9 and 12 wrong, from the crossing spread of the array (R4-2) rather than the line window.
    * - B4
      - With one LSB circuit, plus or minus 1.5% of Isat moves odd transitions 0.3 LSB at fast_hot.
      - moderate
@@ -118,7 +118,7 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
    * - R4-2
      - The unit that sets a crossing does not step and carries about 7% less than half of a saturated unit at tt; 4-LSB and 8-LSB saturated units differ by 6 to 8%; up to 0.4 LSB of DNL at nominal devices.
      - serious
-     - Open. The ``array`` bench finds all 15 crossings; the array as committed spreads them 0.43 LSB at tt, 1.42 at slow_cold and 0.66 at fast_hot.
+     - Open. The ``array`` bench finds all 15 crossings; the extracted array spreads them 0.81 LSB at tt, 1.20 at slow_cold and 0.99 at fast_hot (CI run of 571313e), and its schematic 0.45, 1.45 and 0.68 LSB.
      - ``array``: row ``unit_offset_spread``, 0.1 LSB at every corner.
    * - R4-3
      - At the hold release a line with 2 to 2.5 saturated units draws 1.6 to 2 uA against I_B = 1 uA at 85 C, and the cascode cuts off.
@@ -168,8 +168,8 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
    * - R5-4
      - At fast_hot and 1.08 V a unit at vin = 1.0 V may need its line near 0.80 V while a 1 uA source at 0.3 V of overdrive needs the cascode node at or below 0.78 V (suspected; the plan gives no node level).
      - moderate
-     - Open. The cascode nodes sit at a replica of vdda - 0.25 V (0.93, 0.86 and 0.99 V at tt, slow_cold and fast_hot in ``comparator``); the crossing of 1.08 V with ff and 85 C is ``ff_hot_low`` in ``doc/crossings.md``, not run again with the new stage.
-     - ``ramp`` and ``comparator`` at ``ff_hot_low`` (crossings), to be run again.
+     - Open. The cascode nodes sit at a replica of vdda - 0.25 V (0.93, 0.86 and 0.99 V at tt, slow_cold and fast_hot in ``comparator``). At ``ff_hot_low`` with the new stage the comparator decides right and the ramp reads codes 8, 9 and 12 wrong, the pattern of the array's crossing spread there; a line's level at vin = 1.0 V has not been printed.
+     - ``ramp`` and ``comparator`` at ``ff_hot_low`` (``doc/crossings.md``, schematics).
    * - R5-5
      - ph_sel, ph_hold and detach switch on the same edge of c3; if the gates step before the lines are held, a floating 15 fF line collapses onto the unit sources, and an overlap of the two mux halves shorts the source drains.
      - moderate

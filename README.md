@@ -146,7 +146,8 @@ configurations of kind analog (`signoff/rubato_array.toml`,
 `signoff/rubato_ladder.toml`, layouts in `doc/layout_*.png`). Every bench that
 holds them simulates their extraction, and the other blocks from their
 schematics. The drawn wiring costs the channel its accuracy at tt: the ramp
-there reads 9 codes wrong, where the schematics read none
+there reads 9 codes wrong in the CI run of 571313e (extracted array and
+ladder), where the CI run of d400d6b on the schematics read none
 (`doc/design_notes.md`, Extracted array with the new input stage).
 
 The repairs of the plan in `doc/architecture.md` were built and measured at

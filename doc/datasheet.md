@@ -23,15 +23,19 @@ One conversion takes eight cycles of a 200 MHz clock (c0 to c7, 5 ns each).
 
 After power-up, rst_n must stay low for at least 600 ns once the supplies and
 reference rails are up, so that the ladder's tap capacitors have charged
-(`startup` bench).
+(`startup` bench, which holds reset for 600 ns; it reads 3, 4 and 3
+conversions wrong at tt, slow_cold and fast_hot with the extracted blocks in
+the CI run of 571313e).
 
 A unit integrates on its tap for one cycle (c2) and on the held input for two
 (c3, c4) before the comparator stores its current. The plan had two cycles for
 both intervals, which cancels the offset of the sigmoid at the decision. With
-two, the ramp at tt read the code centres near both ends of the range one code
-low, because every transition sat 0.3 to 0.6 LSB high; with one, the ramp at tt
-reads every code right on the schematics (9 codes wrong with the extracted
-array and ladder, see Results). The cause of the high transitions is not settled. The
+two, the ramp at tt on the schematics of the first channel read the code
+centres near both ends of the range one code low, because every transition sat
+0.3 to 0.6 LSB high (`doc/design_notes.md`, Transitions high at tt with equal
+intervals); with one, the ramp at tt reads every code right on the schematics
+(CI run of d400d6b) and 9 codes wrong with the extracted array and ladder (CI
+run of 571313e, see Results). The cause of the high transitions is not settled. The
 comparator stores the line currents with a lag of about 2 ns, and the unit
 drains step from vdda to the cascode level between the two intervals, and both
 push the transitions up. The shorter first interval costs margin at slow_cold,

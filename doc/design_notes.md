@@ -441,6 +441,22 @@ references now carry 6.3 fF (full) and 3.4 fF (half), as extraction finds on a
 drawn unit, and the row reads 0.69% at tt, 0.46% at slow_cold and 2.25% at
 fast_hot against 1%.
 
+## Planted swap-mux fault without a passing row
+
+The planted fault that exchanges the straight and crossed gates of the swap
+mux was caught by the ramp at tt, the one channel row that passed. With the
+extracted array and ladder that row fails without the fault, so it can no
+longer catch anything. The fault now patches the port order of
+`rubato_input_stage` itself, so it reaches the `comparator` bench, whose
+decisions at plus and minus 20 nA pass without it. A first try failed to
+catch it cleanly: with the fault, the comparator's offset bisection ended on
+its window's edge (-327.64 nA), and `comparator_figures.py` refused the whole
+run, so the decisions got no value either. The script now drops only the
+refused residual, which then fails its own row for want of a figure, and still
+prints the decisions and the settling. The faulted copy reads decision_ok = 0
+at tt, slow_cold and fast_hot (`signoff run --only faults`), and the whole CI
+run of commit 571313e caught it.
+
 ## Stiffer ladder against the reference rails
 
 The 94 uA ladder with 250 fF taps, put into the tree as drawn, missed both tap
