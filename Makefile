@@ -7,7 +7,7 @@ IVERILOG ?= iverilog
 
 RTL_BUILD := build/rtl
 
-.PHONY: all setup rtl layout ramp linearity bench crossings unit-tests signoff test clean
+.PHONY: all setup rtl layout ramp linearity bench power crossings unit-tests signoff test clean
 
 all: rtl layout
 
@@ -51,6 +51,10 @@ ramp: setup rtl layout
 
 linearity: setup rtl layout
 	signoff sim $(CONFIG) linearity --corner $(CORNER) --samples 0
+
+# power of each block group on the ramp, outside CI
+power: setup rtl layout
+	python3 scripts/power_by_block.py $(CORNER)
 
 # each block's shortest bench at the crossings of the specification's ranges,
 # outside CI; the results are recorded in doc/crossings.md
