@@ -77,3 +77,22 @@ test: unit-tests signoff
 
 clean:
 	rm -rf build
+
+# control block: the logic bench and reset test in Icarus, and the stock
+# OpenROAD flow at 200 and 400 MHz with its figures and a picture
+FLOW_GDS := build/flow/200mhz/results/ihp-sg13g2/rubato_ctrl/base/6_final.gds
+
+.PHONY: logic flow flow-image
+
+logic: setup
+	bash benches/logic.sh
+
+flow: setup
+	bash flow/run.sh 200mhz 5.0
+	bash flow/run.sh 400mhz 2.5
+	python3 scripts/flow_figures.py build/flow/200mhz
+	python3 scripts/flow_figures.py build/flow/400mhz 400mhz
+
+flow-image: setup
+	test -f $(FLOW_GDS) || bash flow/run.sh 200mhz 5.0
+	klayout -zz -r flow/image.py -rd gds=$(FLOW_GDS) -rd png=doc/flow_rubato_ctrl.png
