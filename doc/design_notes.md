@@ -883,3 +883,19 @@ settle and regenerate more slowly at the low storage current of slow_cold,
 which is the likely cause of the extra codes, although we did not show it. A
 lower gm at fast_hot alone, from a storage current that rises less across the
 corners, is the next thing to try.
+
+## Half-cycle phase paths at 400 MHz
+
+At 2.5 ns the routed control block misses setup by 0.130 ns at the slow corner
+(`flow` bench, 400 MHz run, see `doc/logic.md`). The failing paths start at the
+flop that changes on the falling edge in c3 (mid_c3) and end at ph_trk and
+ph_hold: 0.30 ns of clock tree, 0.28 ns of flop, one gate and the output
+buffer reach the port 0.88 ns after the falling edge, against the 0.75 ns that
+half a period leaves after the 20% output budget. At 200 MHz the same path has
+0.59 ns to spare.
+
+This stays open. It is printed for the 50 MS/s stretch only and gates nothing.
+Both phases change on one edge and back on the other, so they need the gate.
+The drivers hold no register, and what they need is a bounded delay from the
+clock edge to each phase rather than the 20% budget that the SDC gives every
+output, so a budget of their own is the next thing to try.
