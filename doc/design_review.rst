@@ -11,7 +11,9 @@ the specification and that plan (R3). The plan of the rebuilt channel
 devices and one unit slice; the plan was changed where the R4 rows say so.
 Once the input stage with the swap on small nodes was built into the channel,
 the plan went to one more reviewer with only the specification, who worked by
-hand from the kit's model files (R5). The table keeps every finding with its
+hand from the kit's model files (R5). The channel with its array and ladder drawn
+and extracted was then measured by a reviewer with scratch benches in separate
+clones (R6); those findings are about the channel as built, not the plan. The table keeps every finding with its
 failing case, its severity, what was done and the bench or run that covers it. Figures are from
 schematic simulations at nominal devices and name their run; ``signoff sim
 signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
@@ -190,3 +192,43 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
      - minor
      - The plan is corrected.
      - None needed (text).
+   * - R6-1
+     - A code-density run at tt (96 levels a sixth of an LSB apart) never reads code 8: 0.734 and 0.741 V read 6 after 0.728 V read 7, and 0.747 V reads 9. The bisection puts t8 at 741.28 mV and t9 at 743.58 mV and reports no missing code, because once ha has flipped both searches test g3.
+     - serious
+     - The ``linearity`` bench converts once at the middle of every bisected code, approached from below and from above, after the bisection, and ``missing_codes`` counts every code that does not read itself both ways. The codes read are printed. The density case is a test of the measurement (codes 7, 6, 6, 9 give one missing code).
+     - ``linearity`` at every corner; at tt the middle of code 8 reads 9 from below and 6 from above (``signoff sim`` of the new bench, extracted array and ladder). ``tests/test_measure.py``.
+   * - R6-2
+     - At 0.734 V after 0.98 V a latch decides in the last 0.5 ns of c7: its outputs decode to 7 at 0.5 ns before the register edge, but the register holds 6.
+     - serious
+     - Open. A bench of the latch's decision time before the register edge, for an input a quarter of an LSB from a transition, with a row for its margin, is part of the accuracy work that follows.
+     - None yet.
+   * - R6-3
+     - Twelve of fifteen transitions sit high at tt, by +18.4 mV on average and up to +41 mV (t8), with the extracted array and ladder. About half is the line-load imbalance of R6-4; about +25 mV is common, 11 mV of it from the array; the rest was not traced.
+     - serious
+     - Open. The real-number model carries each pair's extracted line-load imbalance and the unit's current in every region, and the ``agreement`` bench holds its transitions to the transistors'. Tracing the rest of the common rise is part of the accuracy work that follows.
+     - ``agreement`` at tt (row ``model_agreement``).
+   * - R6-4
+     - The lines sit at vdda while held and drop about 0.25 V to the cascode level at release; with 1 uA sources that charge still settles at the decision, so 1.32 fF on one line moves the residual by 12.9 nA, about 10 mV a fF. The drawn pairs differ by 0.34 to 1.32 fF.
+     - serious
+     - Open. Lines held at a replica of their decision level through both intervals, and symmetric line pairs in the drawing, are the repairs of the work that follows. Meanwhile the model takes each pair's difference from the extracted array and applies the measured residual per fF.
+     - ``model`` (parameter run at each corner), ``agreement``.
+   * - R6-5
+     - A unit's saturated current grows with its gate step (+3.8% from 0.3 to 0.6 V, +12.6% from 0.15 to 0.6 V at tt): a large step starts M1 in strong inversion, a time shift of about 2 ns of the 10 ns interval. The saturated unit about 4 LSB below a crossing is 8 to 12% short of twice the half unit.
+     - serious
+     - Open in the circuit (a wider M1, a longer second interval and equal intervals are the repair of the work that follows). The model integrates each unit with the EKV current, which holds in strong inversion, with its parameters fitted to block simulations of the unit at each corner, so that the sizes can be chosen with it first.
+     - ``model``; model against transistors at 0.15, 0.3 and 0.6 V steps and the array's crossing spread at the three corners (``doc/model.md``).
+   * - R6-6
+     - The comparator path is about 10 mV at the input: 11.3 nA of one-sigma terms (sources 7.0, each drain mux 4.9, cascodes 4.5, storage 3.0 nA) against 1.10 nA/mV, because the pMOS drain mux passes the storage level with a drop that follows its threshold and each cascode changes source at the crossing.
+     - serious
+     - Open. Removing the mux drop, larger sources and more cascode gm are the repair of the work that follows.
+     - ``comparator`` over ten seeds at tt (row ``comparator_offset_sigma``), offset rows of ``linearity``.
+   * - R6-7
+     - ``function_typical`` was met on the schematics and missed with the drawn blocks, and the row went into ``signoff/pending``.
+     - moderate
+     - The row stays listed, with a reason that says it was met on the schematics and has to be met again on the drawn blocks; it leaves the list when the ramp reads every code right on the extracted array and ladder. It cannot be met by this work, which builds the model, benches and flow.
+     - ``ramp`` at tt.
+   * - R6-8
+     - The last whole CI run took 92 of the 120 minutes CI allows, 24 linearity runs in three rounds of eight, and the agreement, model and flow benches add their own time.
+     - serious
+     - The linearity bisection brackets every transition with one sweep and bisects four rounds inside the bracket, which pays for the 30 conversions of R6-1 (111 frames against 123). The agreement bench bisects fewer rounds, and the model's block simulations are short. The 100 ps maximum step was compared with 50 ps at tt and slow_cold (``doc/design_notes.md``).
+     - The whole CI run (README, Simulation time).
