@@ -7,7 +7,7 @@ IVERILOG ?= iverilog
 
 RTL_BUILD := build/rtl
 
-.PHONY: all setup rtl layout ramp linearity bench crossings unit-tests signoff test clean
+.PHONY: all setup rtl layout ramp linearity agreement bench crossings unit-tests signoff test clean
 
 all: rtl layout
 
@@ -51,6 +51,10 @@ ramp: setup rtl layout
 
 linearity: setup rtl layout
 	signoff sim $(CONFIG) linearity --corner $(CORNER) --samples 0
+
+# model against transistors at tt; scripts/agreement.py compiles its own logic
+agreement: setup rtl layout
+	signoff sim $(CONFIG) agreement --corner tt --samples 0
 
 # each block's shortest bench at the crossings of the specification's ranges,
 # outside CI; the results are recorded in doc/crossings.md

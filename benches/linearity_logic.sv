@@ -1,14 +1,16 @@
 `timescale 1ns/1ps
 
-// Bench logic of the linearity run: the channel's control block and a bisection
-// of all 15 transitions. Conversion f (f >= 1) judges slot f-1, which belongs
-// to transition (f-1) mod 15 + 1, so one round is 15 conversions and the first
-// conversion after reset only warms up. The input word moves at the start of c7,
-// when the track-and-hold starts to follow it. After the last round the final
-// estimates are played one a clock cycle for the deck to read back.
+// Bench logic of the linearity and agreement runs: the channel's control block
+// and a search of its 15 transitions. An ascending sweep of 18 conversions at
+// the nominal code middles brackets every transition within one LSB, and
+// ROUNDS interleaved rounds of 15 conversions halve each bracket. With
+// CODE_PASS set, the channel then converts once at the middle of every
+// bisected code, first ascending and then descending, so that a code missing
+// from the conversions shows even where the bisected levels leave room for it.
 
 module rubato_linearity_logic #(
-    parameter int ROUNDS = 8
+    parameter int ROUNDS = 4,
+    parameter bit CODE_PASS = 1'b1
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -26,38 +28,45 @@ module rubato_linearity_logic #(
     output logic        ph_lat,
     output logic [3:0]  code,
     output logic        valid,
-    output logic [15:0] word
+    output logic [16:0] word,
+    output logic [16:0] estimate
 );
 
-    // input word in units of 20 uV, so a tap is a whole number; the window is
-    // 8192 units (164 mV, 4.4 LSB) and eight rounds leave 32 units (0.64 mV)
+    // Inputs in units of 10 uV, so that a code middle is a whole number.
+    // Conversion 0 warms up, conversions 1 to 18 are the sweep, then come the
+    // rounds and the code pass (below the range, 14 middles up, above the
+    // range, 14 middles down).
+    localparam int POINTS = 18;
+    localparam int SWEEP_FIRST = 1;
+    localparam int ROUND_FIRST = SWEEP_FIRST + POINTS;
     localparam int SLOTS = 15 * ROUNDS;
-    localparam int HALF_WINDOW = 4096;
+    localparam int PASS_FIRST = ROUND_FIRST + SLOTS;
+    localparam int PASS = CODE_PASS ? 30 : 0;
+    localparam int LAST_ROUND_FIRST = PASS_FIRST - 15;
 
-    logic [15:0] low  [1:15];
-    logic [15:0] high [1:15];
+    logic [16:0] low       [1:15];
+    logic [16:0] high      [1:15];
+    logic        found     [1:15];
+    logic [16:0] low_next  [1:15];
+    logic [16:0] high_next [1:15];
+    logic        found_next[1:15];
     logic [9:0]  frame;
     logic        intg_seen;
-    logic [4:0]  readout;
 
-    rubato_ctrl control (.*);
+    rubato_ctrl control (
+        .clk, .rst_n, .g3, .g2, .g1, .ha, .hb,
+        .ph_track, .ph_rst, .ph_hold, .ph_sel, .ph_trk, .ph_intg, .ph_lat,
+        .code, .valid
+    );
 
-    function automatic logic [15:0] tap(input int k);
-        return 16'(20000 + 1875 * k);
+    // sweep point j, 0.38125 V to 1.01875 V
+    function automatic logic [16:0] point(input int j);
+        return 17'(38125 + 3750 * j);
     endfunction
 
-    // at the start of c7 of conversion g: the code holds conversion g-1, which
-    // took slot g-2, and conversion g+1 takes slot g
-    int judged, judged_k, next_slot, next_k;
-    logic [15:0] judged_middle;
-
-    always_comb begin
-        judged = int'(frame) - 2;
-        judged_k = judged % 15 + 1;
-        next_slot = int'(frame);
-        next_k = next_slot % 15 + 1;
-        judged_middle = 16'((32'(low[judged_k]) + 32'(high[judged_k])) / 2);
-    end
+    function automatic logic [16:0] middle(input logic [16:0] a, input logic [16:0] b);
+        return 17'((32'(a) + 32'(b)) / 2);
+    endfunction
 
     // ph_intg spans c5 and c6; seen high twice, the next cycle is c7
     always_ff @(posedge clk or negedge rst_n) begin
@@ -67,31 +76,81 @@ module rubato_linearity_logic #(
             intg_seen <= ph_intg;
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // At the start of c7 of conversion f the code register holds conversion
+    // f-1, and the word set now is sampled by conversion f+1. Conversion 17
+    // (sweep point 16) is judged on the edge that sets the first round's input
+    // for transition 1, so the brackets are updated here with blocking
+    // assignments and read at once. A transition that no point has reached
+    // yet keeps the top bracket, which is the one that the last point can
+    // still give it.
+    always @(posedge clk or negedge rst_n) begin
+        int judged, conversion, k, m, j;
+
         if (!rst_n) begin
-            frame   <= '0;
-            readout <= '0;
-            word    <= tap(1);
-            for (int k = 1; k <= 15; k++) begin
-                low[k]  <= tap(k) - 16'(HALF_WINDOW);
-                high[k] <= tap(k) + 16'(HALF_WINDOW);
-            end
-        end else if (int'(frame) > SLOTS + 1) begin
-            // readout, one final estimate a cycle, transition 1 first
-            if (readout < 5'd15) begin
-                readout <= readout + 5'd1;
-                word <= 16'((32'(low[readout + 5'd1]) + 32'(high[readout + 5'd1])) / 2);
+            frame    <= '0;
+            word     <= point(0);
+            estimate <= '0;
+            for (k = 1; k <= 15; k++) begin
+                low[k]   <= point(POINTS - 2);
+                high[k]  <= point(POINTS - 1);
+                found[k] <= 1'b0;
             end
         end else if (ph_intg && intg_seen) begin
-            frame <= frame + 10'd1;
-            if (judged >= 0 && judged < SLOTS) begin
-                if (code >= 4'(judged_k))
-                    high[judged_k] <= judged_middle;
-                else
-                    low[judged_k] <= judged_middle;
+            judged = int'(frame) - 1;
+            conversion = int'(frame) + 1;
+
+            // judge the code in the register
+            for (k = 1; k <= 15; k++) begin
+                low_next[k]   = low[k];
+                high_next[k]  = high[k];
+                found_next[k] = found[k];
             end
-            if (next_slot < SLOTS)
-                word <= 16'((32'(low[next_k]) + 32'(high[next_k])) / 2);
+            if (judged >= SWEEP_FIRST && judged < ROUND_FIRST) begin
+                j = judged - SWEEP_FIRST;
+                for (k = 1; k <= 15; k++)
+                    if (!found[k] && int'(code) >= k) begin
+                        found_next[k] = 1'b1;
+                        low_next[k]   = point(j > 0 ? j - 1 : 0);
+                        high_next[k]  = point(j);
+                    end
+            end else if (judged >= ROUND_FIRST && judged < PASS_FIRST) begin
+                k = (judged - ROUND_FIRST) % 15 + 1;
+                if (int'(code) >= k)
+                    high_next[k] = middle(low[k], high[k]);
+                else
+                    low_next[k] = middle(low[k], high[k]);
+            end
+            for (k = 1; k <= 15; k++) begin
+                low[k]   <= low_next[k];
+                high[k]  <= high_next[k];
+                found[k] <= found_next[k];
+            end
+
+            // each estimate is played for one frame once its last round is judged
+            k = int'(frame) - LAST_ROUND_FIRST;
+            if (k >= 1 && k <= 15)
+                estimate <= middle(low_next[k], high_next[k]);
+
+            // input of the next conversion
+            if (conversion >= SWEEP_FIRST && conversion < ROUND_FIRST) begin
+                word <= point(conversion - SWEEP_FIRST);
+            end else if (conversion >= ROUND_FIRST && conversion < PASS_FIRST) begin
+                k = (conversion - ROUND_FIRST) % 15 + 1;
+                word <= middle(low_next[k], high_next[k]);
+            end else if (conversion >= PASS_FIRST && conversion < PASS_FIRST + PASS) begin
+                m = conversion - PASS_FIRST;
+                if (m == 0)
+                    word <= point(0);
+                else if (m == 15)
+                    word <= point(POINTS - 1);
+                else begin
+                    k = m < 15 ? m : 30 - m;
+                    word <= middle(middle(low_next[k], high_next[k]),
+                                   middle(low_next[k + 1], high_next[k + 1]));
+                end
+            end
+
+            frame <= frame + 10'd1;
         end
     end
 

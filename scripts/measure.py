@@ -1,4 +1,4 @@
-"""Figures of the channel benches: codes of the ramp, DNL and INL from transition levels."""
+"""Figures of the channel benches: codes of the ramp, and DNL, INL and missing codes of the linearity run."""
 
 import math
 import re
@@ -7,6 +7,10 @@ import sys
 LSB = 0.0375
 FIRST_LEVEL = 0.4
 CODES = 16
+SWEEP_POINTS = 18
+# The logic's middles are whole 10 uV units, so an estimate strays from the
+# exact middle by less than 20 uV.
+GRID_TOLERANCE = 30e-6
 
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
@@ -62,10 +66,8 @@ def code_errors(read, expected):
     return sum(round(code) != want for code, want in zip(read, expected))
 
 
-def linearity(levels, resolution):
-    """DNL and INL in LSB from the transition levels 1..15 (volts), end-point fit.
-
-    A code whose width is below the bisection resolution counts as missing."""
+def linearity(levels):
+    """DNL and INL in LSB from the transition levels 1..15 (volts), end-point fit."""
     if len(levels) != CODES - 1:
         raise MeasureError(f"{len(levels)} transition levels, not {CODES - 1}")
     step = (levels[-1] - levels[0]) / (len(levels) - 1)
@@ -74,20 +76,72 @@ def linearity(levels, resolution):
     widths = [upper - lower for lower, upper in zip(levels, levels[1:])]
     dnl = [width / step - 1 for width in widths]
     inl = [(level - (levels[0] + index * step)) / step for index, level in enumerate(levels)]
-    missing = sum(width < resolution for width in widths)
-    return dnl, inl, missing
+    return dnl, inl
 
 
-def window_edges(levels, half_window, resolution):
-    """Transitions (1..15) whose level lies within one resolution of the edge of
-    its bisection window, tap k plus or minus half_window. Such a level is a bound,
-    not a measurement."""
-    edges = []
-    for index, level in enumerate(levels, start=1):
-        tap = FIRST_LEVEL + index * LSB
-        if abs(level - tap) > half_window - resolution:
-            edges.append(index)
-    return edges
+def sweep_level(point):
+    """Input of sweep point 0..17, the nominal middle of code point - 1."""
+    return FIRST_LEVEL + (point - 0.5) * LSB
+
+
+def whole_codes(values):
+    """Codes read back as voltages, as integers; anything between two codes is an error."""
+    codes = []
+    for value in values:
+        code = round(value)
+        if abs(value - code) > 0.1 or not 0 <= code < CODES:
+            raise MeasureError(f"{value} is not a code")
+        codes.append(code)
+    return codes
+
+
+def first_points(sweep_codes):
+    """For each transition k, the lowest sweep point that reads at least k, or None."""
+    if len(sweep_codes) != SWEEP_POINTS:
+        raise MeasureError(f"{len(sweep_codes)} sweep codes, not {SWEEP_POINTS}")
+    return [next((point for point, code in enumerate(sweep_codes) if code >= k), None)
+            for k in range(1, CODES)]
+
+
+def unbracketed(sweep_codes):
+    """Transitions (1..15) that no two sweep points bracket: the code is at least k
+    at the lowest point already, or never reaches k."""
+    return [k for k, point in enumerate(first_points(sweep_codes), start=1) if point in (None, 0)]
+
+
+def check_estimates(levels, sweep_codes, resolution):
+    """Every bisected level must be the middle of one of the final brackets inside
+    the bracket that the sweep gave it; a level elsewhere means that the record
+    and the logic disagree."""
+    refused = unbracketed(sweep_codes)
+    if refused:
+        raise MeasureError(f"transitions {refused} are not bracketed by the sweep")
+    if not 0 < resolution <= LSB:
+        raise MeasureError(f"bisection resolution {resolution} out of range")
+    for k, (level, point) in enumerate(zip(levels, first_points(sweep_codes)), start=1):
+        steps = (level - sweep_level(point - 1)) / (resolution / 2)
+        odd = 2 * math.floor(steps / 2) + 1
+        if not 0 < steps < 2 * LSB / resolution or abs(steps - odd) * resolution / 2 > GRID_TOLERANCE:
+            raise MeasureError(f"transition {k} at {level} V is no bisection estimate in its "
+                               f"bracket {sweep_level(point - 1):.5f} to {sweep_level(point):.5f} V")
+
+
+def missing_codes(up, down):
+    """Codes 1..14 that their middle does not read, approached from below (up) or
+    from above (down)."""
+    if len(up) != CODES - 2 or len(down) != CODES - 2:
+        raise MeasureError(f"{len(up)} and {len(down)} code readings, not {CODES - 2} each")
+    return sum(rising != k or falling != k for k, rising, falling in zip(range(1, CODES - 1), up, down))
+
+
+def bisected_levels(text):
+    """Transition levels 1..15 (volts) and the resolution of a bisection record,
+    refused unless the sweep brackets every one of them."""
+    levels = numbered(read_values(text, "transition_"), "transition_", 1, CODES - 1)
+    sweep = whole_codes(numbered(read_values(text, "sweep_code_"), "sweep_code_", 0, SWEEP_POINTS - 1))
+    resolution = read_required(text, ["bisection_resolution"])["bisection_resolution"]
+    check_estimates(levels, sweep, resolution)
+    return levels, resolution
 
 
 def worst(values):
@@ -113,20 +167,13 @@ def main_startup(path):
 
 def main_linearity(path):
     text = open(path).read()
-    levels = numbered(read_values(text, "transition_"), "transition_", 1, CODES - 1)
-    resolution = read_values(text, "bisection_resolution").get("bisection_resolution")
-    if resolution is None:
-        raise MeasureError("the bench printed no bisection_resolution")
-    half_window = read_values(text, "bisection_half_window").get("bisection_half_window")
-    if half_window is None:
-        raise MeasureError("the bench printed no bisection_half_window")
-    edges = window_edges(levels, half_window, resolution)
-    if edges:
-        raise MeasureError(f"transitions {edges} lie on the edge of the bisection window")
-    dnl, inl, missing = linearity(levels, resolution)
+    levels, _ = bisected_levels(text)
+    up = whole_codes(numbered(read_values(text, "code_up_"), "code_up_", 0, CODES - 1))
+    down = whole_codes(numbered(read_values(text, "code_down_"), "code_down_", 1, CODES - 2))
+    dnl, inl = linearity(levels)
     print(f"dnl_max_lsb = {abs(worst(dnl)):.4f}")
     print(f"inl_max_lsb = {abs(worst(inl)):.4f}")
-    print(f"missing_codes = {missing}")
+    print(f"missing_codes = {missing_codes(up[1:-1], down)}")
     for index, level in enumerate(levels, start=1):
         print(f"t{index:02d}_mv = {level * 1000:.3f}")
 
