@@ -883,3 +883,99 @@ settle and regenerate more slowly at the low storage current of slow_cold,
 which is the likely cause of the extra codes, although we did not show it. A
 lower gm at fast_hot alone, from a storage current that rises less across the
 corners, is the next thing to try.
+
+## Missing code that the linearity bench did not report
+
+At tt with the extracted array and ladder, code 8 was read in no conversion of
+a code-density run (96 held levels a sixth of an LSB apart, one conversion
+each), while the linearity bench reported no missing code. The ha circuit
+(transition 9) crosses about 10 mV below g3 (transition 8), so between the two
+the channel reads 6 and above both it reads 9. Once ha has flipped, the
+searches for "code 8 or above" and "code 9 or above" both follow g3, and they
+put t8 and t9 2.3 mV apart with code 8 between them. The measurement then took
+missing codes from the widths between bisected levels and found none.
+
+The bench now converts once at the middle of every bisected code, first
+ascending from below the range and then descending from above it (see the next
+section), and `missing_codes` counts each code from 1 to 14 that does not read
+itself in both directions. The new deck at tt (`signoff sim`, extracted array
+and ladder, nominal devices) reads the middle of code 8 (742.2 mV) as 9 coming
+from below and as 6 coming from above, so it reports one missing code. The
+channel's fault stays open.
+
+## Linearity bench: sweep, bisection and code pass
+
+The bench logic (`benches/linearity_logic.sv`) gives every conversion its input
+as a 17-bit word in units of 10 uV, so that the code middles are whole numbers.
+Conversions run back to back, and the code of each one comes back two
+conversions later, so the 15 transitions are interleaved.
+
+| conversions | input |
+|---|---|
+| 0 | 0.38125 V, warm-up |
+| 1 to 18 | sweep over the nominal code middles 0.4 + (k + 0.5) * 37.5 mV, k = -1 to 16 |
+| 19 to 78 | four rounds of 15, the middle of each transition's bracket |
+| 79 to 108 | 0.38125 V, the 14 bisected code middles ascending, 1.01875 V, the 14 middles descending |
+
+The bracket of transition k runs from the lowest sweep point that reads k or
+above down to the point below it, so a non-monotonic channel gets the bracket
+in which its code first reaches k. A transition that is at k already at the
+lowest point, or never reaches it, has no bracket, and the measurement refuses
+the record. This replaces the fixed window of tap k plus or minus 4.4 LSB,
+whose edges left transitions 1 to 7 without a figure at slow_cold. Four rounds
+leave a bracket of 3750/16 units (2.34 mV, 0.0625 LSB), and each level is the
+middle of its final bracket. The deck reads every code from the control block's
+register half a cycle after it loads, and reads each final estimate from a
+second word that the logic plays for one frame as soon as the last round of
+that transition is judged. There is no readout at the end, so the run is 110
+frames (4.41 us) against 123 frames and 15 readout cycles (5.00 us) before.
+Five rounds would have taken 125 frames.
+
+`scripts/measure.py` checks that every level lies in the bracket that the
+sweep codes give it, on the grid of final middles, so a record whose rounds or
+timing do not match the logic fails. The tests run the logic in Icarus around
+an ideal channel with one comparator a transition and Gray bits by parity
+(`tests/cases/linearity_logic_tb.sv`), which reproduces the pocket of code 8
+above. They also run the deck itself in ngspice with that channel in place of
+the transistors and require the same record as Icarus.
+
+The new deck at tt (extracted array and ladder, nominal devices) gave
+1.456 LSB of DNL, 1.342 LSB of INL and one missing code in 1,027 s of analysis,
+with the machine carrying other runs. The last CI run at tt (commit 571313e)
+gave 1.46 and 1.33 LSB. Read from the transition plot of that run, every
+transition agrees within the 0.03 LSB that the plot resolves, and t8 and t9
+(741.28 and 743.58 mV in the run of the same channel at commit 3c21395) moved
+by -0.27 and -0.23 mV.
+
+| transition | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| level (mV) | 462.10 | 492.57 | 525.38 | 576.94 | 588.67 | 635.54 | 694.13 | 741.01 | 743.35 | 771.48 | 792.57 | 886.32 | 919.13 | 949.60 | 996.48 |
+| less its tap (LSB) | 0.66 | 0.47 | 0.34 | 0.72 | 0.03 | 0.28 | 0.84 | 1.09 | 0.16 | -0.09 | -0.53 | 0.97 | 0.84 | 0.66 | 0.91 |
+
+The sweep read 0, 0, 0, 2, 3, 3, 5, 6, 6, 7, 9, 11, 11, 11, 12, 13, 14, 15 at
+its 18 points. In the code pass every middle read its own code except code 8
+(9 ascending, 6 descending).
+
+## Agreement bench
+
+`scripts/agreement.py` is a command bench at tt. It writes `benches/agreement.sp`
+into its run folder with the paths of the sign-off header, the cells and the
+channel top filled in, compiles the linearity logic without the code pass, and
+runs the transistor channel in ngspice. Meanwhile it runs
+`scripts/model_params.py` into the same run folder and bisects `rubato_model`
+in Icarus with the same logic module, clocked and reset as in the deck
+(`benches/agreement_model_tb.sv`), and with the record printed at the deck's
+instants (`benches/bisection_record.sv`). It prints the worst distance of the
+model's levels from the transistors' as `transition_error_lsb`, and both sets
+of levels. Both records go through the checks of the linearity measurement, so
+an unbracketed transition on either side fails the bench.
+
+Both sides bisect the same brackets, so their levels lie on the same grid of
+final middles, and the difference that the bench reports is within one final
+bracket of the true difference. With the deck's four rounds that is 0.0625 LSB
+of the row's 0.25 LSB. Three rounds would leave 0.125 LSB, half of the row, so
+the bench keeps four. The transistor run is 80 frames against the linearity
+run's 110, and took 752 s of analysis at tt (extracted array and ladder, with a
+stand-in model whose run takes a second). Its levels equal those of the
+linearity run, as they must, since the two decks are the same up to the end of
+the last round.
