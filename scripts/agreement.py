@@ -97,6 +97,14 @@ def start_transistors(folder, rounds):
     return process, log
 
 
+def bisect_model(folder, rounds, params):
+    """Record of the bisection around rubato_model with the given parameter file."""
+    vvp = compile_logic(folder, rounds, "agreement_model_tb", [*MODEL_BENCH, *LOGIC, MODEL])
+    log = folder / "record.log"
+    run(["vvp", "-n", str(vvp), f"+params={params}", f"+seed={SEED}"], log, cwd=folder)
+    return log.read_text()
+
+
 def run_model(folder, rounds):
     """Parameters from the block simulations, then the bisection around rubato_model."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -104,10 +112,7 @@ def run_model(folder, rounds):
     params = folder / "params.txt"
     if not params.is_file():
         raise AgreementError(f"{PARAMS.name} wrote no {params}")
-    vvp = compile_logic(folder, rounds, "agreement_model_tb", [*MODEL_BENCH, *LOGIC, MODEL])
-    log = folder / "record.log"
-    run(["vvp", "-n", str(vvp), f"+params={params}", f"+seed={SEED}"], log, cwd=folder)
-    return log.read_text()
+    return bisect_model(folder, rounds, params)
 
 
 def bench():

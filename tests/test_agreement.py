@@ -81,3 +81,13 @@ def test_rounds_come_from_the_deck():
     assert agreement.rounds_of(agreement.DECK.read_text()) == 4
     with pytest.raises(agreement.AgreementError):
         agreement.rounds_of("* no rounds here\n")
+
+
+def test_model_side_on_the_ideal_parameters(tmp_path):
+    # the ideal parameter set converts every code centre right, so each level
+    # lies within one final bracket of its tap
+    record = agreement.bisect_model(tmp_path, 4, ROOT / "model" / "params" / "ideal.txt")
+    levels, resolution = measure.bisected_levels(record)
+    assert resolution == pytest.approx(STEP * measure.LSB)
+    for k, level in enumerate(levels, start=1):
+        assert abs(level - (measure.FIRST_LEVEL + k * measure.LSB)) <= resolution
