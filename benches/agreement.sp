@@ -64,7 +64,8 @@ XDUT vdda 0 vrefh vrefl vin ph_track ph_rst ph_hold ph_sel ph_trk ph_intg ph_lat
 * At tt a relative tolerance of 3e-4 puts every transition of the linearity run
 * within 0.64 mV (one bisection step) of a run at 1e-4; 1e-3 moved two of them
 * by 1.28 mV and is not used. KLU left every transition where SPARSE put it.
-* Keep the 100 ps maximum step: 200 ps moved transition 2 by 13 mV.
+* Keep the 100 ps maximum step: 200 ps moved transition 2 by 13 mV. At
+* slow_cold 50 ps moves transition 3 by 1.2 mV (design notes).
 .option reltol=3e-4 klu
 
 * The operating point of a channel full of latches does not always converge,

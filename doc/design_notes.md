@@ -956,6 +956,11 @@ The sweep read 0, 0, 0, 2, 3, 3, 5, 6, 6, 7, 9, 11, 11, 11, 12, 13, 14, 15 at
 its 18 points. In the code pass every middle read its own code except code 8
 (9 ascending, 6 descending).
 
+At slow_cold the sweep bracketed every transition in the scratch runs of the
+next section but one (six rounds, no code pass), where the fixed window had
+left transitions 1 to 7 without a figure. Transition 1 lies 90.5 mV above its
+tap there, beyond the old window's 82 mV.
+
 ## Agreement bench
 
 `scripts/agreement.py` is a command bench at tt. It writes `benches/agreement.sp`
@@ -975,7 +980,49 @@ final middles, and the difference that the bench reports is within one final
 bracket of the true difference. With the deck's four rounds that is 0.0625 LSB
 of the row's 0.25 LSB. Three rounds would leave 0.125 LSB, half of the row, so
 the bench keeps four. The transistor run is 80 frames against the linearity
-run's 110, and took 752 s of analysis at tt (extracted array and ladder, with a
-stand-in model whose run takes a second). Its levels equal those of the
-linearity run, as they must, since the two decks are the same up to the end of
-the last round.
+run's 110. Its levels equal those of the linearity run, as they must, since the
+two decks are the same up to the end of the last round.
+
+The first run with the model's own parameters (`signoff sim`, tt, extracted
+array and ladder, the model and `scripts/model_params.py` as first committed
+with its parameter benches) took 11.5 minutes. The transistor run took 692 s of
+analysis, and the parameter benches (units, residual and noise) ran beside it
+in 3.7 minutes, with 1 s for the model's bisection. The model sits below the
+transistors at 14 of 15 transitions, by 4.7 to 49.2 mV, and the bench reports
+1.31 LSB at transition 1 against the row's 0.25 LSB. The row stays open.
+
+| transition | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| model less transistors (mV) | -49.22 | -30.47 | -30.46 | -35.15 | -11.73 | -21.10 | -35.15 | -37.50 | -16.41 | -7.04 | +4.69 | -32.81 | -23.44 | -16.41 | -21.10 |
+
+## Maximum step of the channel benches
+
+The channel benches run with a 100 ps maximum step, because 200 ps moved
+transition 2 by 13 mV (see Run time of the linearity bench). At tt the
+linearity deck of commit 3c21395 (eight rounds in the fixed window, extracted
+array and ladder, nominal devices) was run with 50 ps: no transition moved by
+more than one bisection step (0.64 mV), and the analysis took 1,419 s against
+1,189 s at 100 ps.
+
+At slow_cold, where the edges are slowest, we ran scratch copies of the new
+deck with six rounds (0.59 mV final bracket) and no code pass, at 100 ps and at
+50 ps side by side and then at 25 ps (`signoff sim` at slow_cold, extracted
+array and ladder, nominal devices). The table gives the levels at 100 ps and
+the moves against them in mV.
+
+| maximum step | analysis (s) | t01 | t02 | t03 | t04 | t05 | t06 | t07 | t08 | t09 | t10 | t11 | t12 | t13 | t14 | t15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 100 ps | 1,050 | 528.02 | 581.33 | 643.45 | 657.51 | 707.31 | 730.16 | 778.80 | 781.14 | 778.80 | 781.72 | 830.36 | 903.60 | 938.76 | 964.54 | 1003.21 |
+| 50 ps | 1,190 | +0.00 | +0.00 | +1.17 | +0.00 | -0.59 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | -0.58 |
+| 25 ps | 1,498 | +0.58 | +0.59 | +1.76 | +0.00 | -0.59 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.59 | -0.58 | +0.00 | -0.58 | -0.58 |
+
+Transition 3 climbs with every halving of the step (643.45, 644.62 and
+645.21 mV), by 1.17 and then 0.59 mV, so at slow_cold the 100 ps step is not
+converged to the 1 mV that a solver setting may move a transition. From 50 to
+25 ps no transition moved by more than one final bracket (0.59 mV), so 50 ps is
+converged there, at 13% more analysis than 100 ps in the side-by-side runs (the
+25 ps run shared the machine with other runs). The sweep point at 643.75 mV
+read 3 at 100 ps and 2 at 50 and 25 ps, so transition 3 lies within 1.5 mV of
+it at every step. The DNL and INL at slow_cold moved by less than 0.03 LSB
+(1.16 and 1.53 LSB at 100 ps). The committed decks keep 100 ps for now, and the
+step stays an open item of the run time.
