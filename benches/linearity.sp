@@ -64,8 +64,12 @@ XDUT vdda 0 vrefh vrefl vin ph_track ph_rst ph_hold ph_sel ph_trk ph_intg ph_lat
 * At tt a relative tolerance of 3e-4 puts every transition of the linearity run
 * within 0.64 mV (one bisection step) of a run at 1e-4; 1e-3 moved two of them
 * by 1.28 mV and is not used. KLU left every transition where SPARSE put it.
-* Keep the 100 ps maximum step: 200 ps moved transition 2 by 13 mV. At
-* slow_cold 50 ps moves transition 3 by 1.2 mV (design notes).
+* The maximum step is 100 ps: 200 ps moved transition 2 by 13 mV, and 50 ps
+* moved none by more than 0.64 mV at tt. At 1.08 V (slow_cold), where the edges
+* are slowest, 100 ps left transition 3 1.2 mV below a run at 50 ps, and 25 ps
+* moved none by more than 0.6 mV from 50 ps, so below 1.1 V the deck takes
+* 50 ps, at 13% more analysis (design notes, Maximum step of the channel benches).
+.param max_step={vdd < 1.1 ? 50e-12 : 100e-12}
 .option reltol=3e-4 klu
 
 * The operating point of a channel full of latches does not always converge,
@@ -75,7 +79,7 @@ XDUT vdda 0 vrefh vrefl vin ph_track ph_rst ph_hold ph_sel ph_trk ph_intg ph_lat
 XPRE xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.t8 xdut.t9 xdut.t10 xdut.t11 xdut.t12 xdut.t13 xdut.t14 xdut.t15 tap_precharge
 
 * a warm-up conversion, 18 sweep points, the rounds and 30 code conversions
-.tran 10p {t0+(49+15*rounds)*frame+tclk} 0 100p uic
+.tran 10p {t0+(49+15*rounds)*frame+tclk} 0 {max_step} uic
 
 * sweep codes, half a cycle after the register loads them
 .meas tran sweep_code_00 find v(code) at={t0+2*frame+0.5*tclk}

@@ -1040,5 +1040,8 @@ converged there, at 13% more analysis than 100 ps in the side-by-side runs (the
 25 ps run shared the machine with other runs). The sweep point at 643.75 mV
 read 3 at 100 ps and 2 at 50 and 25 ps, so transition 3 lies within 1.5 mV of
 it at every step. The DNL and INL at slow_cold moved by less than 0.03 LSB
-(1.16 and 1.53 LSB at 100 ps). The committed decks keep 100 ps for now, and the
-step stays an open item of the run time.
+(1.16 and 1.53 LSB at 100 ps). The linearity deck therefore takes 50 ps below 1.1 V, which in
+the sign-off corners is slow_cold alone, and keeps 100 ps at tt and fast_hot.
+That costs the eleven slow_cold runs of CI (nominal and ten seeds) about 13% of
+their analysis each. The ramp and start-up decks keep 100 ps at every corner;
+they were not run at 50 ps.
