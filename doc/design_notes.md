@@ -1026,3 +1026,13 @@ read 3 at 100 ps and 2 at 50 and 25 ps, so transition 3 lies within 1.5 mV of
 it at every step. The DNL and INL at slow_cold moved by less than 0.03 LSB
 (1.16 and 1.53 LSB at 100 ps). The committed decks keep 100 ps for now, and the
 step stays an open item of the run time.
+
+## Linearity at 50 MS/s with the sweep
+
+The new linearity deck at tt with tclk = 2.5 ns (stretch row, extracted array
+and ladder, nominal devices, 939 s of analysis) refuses its record, because the
+channel never reads above 12. The sweep read 0 up to 0.60625 V, then 7, 7, 7,
+7, 6, 11, 11, 11, 11, 12 and 12, so transitions 13 to 15 have no bracket, and
+transitions 1 to 7 crowd between 0.607 and 0.643 V. The old deck ended
+transitions 1 to 4 and 8 on its window's edge at this clock. The channel does
+not convert at 50 MS/s, and the stretch row stays without a figure.
