@@ -993,7 +993,14 @@ transistors at 14 of 15 transitions, by 4.7 to 49.2 mV, and the bench reports
 
 | transition | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| model less transistors (mV) | -49.22 | -30.47 | -30.46 | -35.15 | -11.73 | -21.10 | -35.15 | -37.50 | -16.41 | -7.04 | +4.69 | -32.81 | -23.44 | -16.41 | -21.10 |
+| model of the first run less transistors (mV) | -49.22 | -30.47 | -30.46 | -35.15 | -11.73 | -21.10 | -35.15 | -37.50 | -16.41 | -7.04 | +4.69 | -32.81 | -23.44 | -16.41 | -21.10 |
+| model of the next version less transistors (mV) | -30.47 | -21.09 | -28.12 | -35.15 | -21.10 | -21.10 | -39.84 | -30.47 | -16.41 | -7.04 | +4.69 | -32.81 | -23.44 | -21.09 | -21.10 |
+
+The next version of the model and its parameter script (unit fit held to the
+source voltage too) was compared with the same transistor record, its
+parameters made by `scripts/model_params.py` on the header and cells of that
+bench run (3.8 minutes) and the model bisected by the bench's own function.
+It gives 1.06 LSB, at transition 7.
 
 ## Maximum step of the channel benches
 
