@@ -979,7 +979,7 @@ Both sides bisect the same brackets, so their levels lie on the same grid of
 final middles, and the difference that the bench reports is within one final
 bracket of the true difference. With the deck's four rounds that is 0.0625 LSB
 of the row's 0.25 LSB. Three rounds would leave 0.125 LSB, half of the row, so
-the bench keeps four. The transistor run is 80 frames against the linearity
+the bench keeps four. The transistor run is 81 frames against the linearity
 run's 110. Its levels equal those of the linearity run, as they must, since the
 two decks are the same up to the end of the last round.
 
