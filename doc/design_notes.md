@@ -995,7 +995,7 @@ Both sides bisect the same brackets, so their levels lie on the same grid of
 final middles, and the difference that the bench reports is within one final
 bracket of the true difference. With the deck's four rounds that is 0.0625 LSB
 of the row's 0.25 LSB. Three rounds would leave 0.125 LSB, half of the row, so
-the bench keeps four. The transistor run is 80 frames against the linearity
+the bench keeps four. The transistor run is 81 frames against the linearity
 run's 110. Its levels equal those of the linearity run, as they must, since the
 two decks are the same up to the end of the last round.
 
@@ -1009,7 +1009,14 @@ transistors at 14 of 15 transitions, by 4.7 to 49.2 mV, and the bench reports
 
 | transition | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| model less transistors (mV) | -49.22 | -30.47 | -30.46 | -35.15 | -11.73 | -21.10 | -35.15 | -37.50 | -16.41 | -7.04 | +4.69 | -32.81 | -23.44 | -16.41 | -21.10 |
+| model of the first run less transistors (mV) | -49.22 | -30.47 | -30.46 | -35.15 | -11.73 | -21.10 | -35.15 | -37.50 | -16.41 | -7.04 | +4.69 | -32.81 | -23.44 | -16.41 | -21.10 |
+| model of the next version less transistors (mV) | -30.47 | -21.09 | -28.12 | -35.15 | -21.10 | -21.10 | -39.84 | -30.47 | -16.41 | -7.04 | +4.69 | -32.81 | -23.44 | -21.09 | -21.10 |
+
+The next version of the model and its parameter script (unit fit held to the
+source voltage too) was compared with the same transistor record, its
+parameters made by `scripts/model_params.py` on the header and cells of that
+bench run (3.8 minutes) and the model bisected by the bench's own function.
+It gives 1.06 LSB, at transition 7.
 
 ## Maximum step of the channel benches
 
@@ -1045,3 +1052,13 @@ the sign-off corners is slow_cold alone, and keeps 100 ps at tt and fast_hot.
 That costs the eleven slow_cold runs of CI (nominal and ten seeds) about 13% of
 their analysis each. The ramp and start-up decks keep 100 ps at every corner;
 they were not run at 50 ps.
+
+## Linearity at 50 MS/s with the sweep
+
+The new linearity deck at tt with tclk = 2.5 ns (stretch row, extracted array
+and ladder, nominal devices, 939 s of analysis) refuses its record, because the
+channel never reads above 12. The sweep read 0 up to 0.60625 V, then 7, 7, 7,
+7, 6, 11, 11, 11, 11, 12 and 12, so transitions 13 to 15 have no bracket, and
+transitions 1 to 7 crowd between 0.607 and 0.643 V. The old deck ended
+transitions 1 to 4 and 8 on its window's edge at this clock. The channel does
+not convert at 50 MS/s, and the stretch row stays without a figure.
