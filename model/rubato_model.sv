@@ -28,11 +28,12 @@ module rubato_model (
 );
 
     // parameter names, SI units
-    localparam int PARAMS = 28;
+    localparam int PARAMS = 31;
     string NAMES [PARAMS];
     initial NAMES = '{
         "ut", "vrefl", "vrefh",
-        "unit_ispec", "unit_n", "unit_vt0", "unit_c",
+        "unit_ispec", "unit_n", "unit_vt0", "unit_dibl", "unit_c",
+        "line_held", "line_level",
         "half_ispec", "half_c",
         "gate_delay", "gate_tau",
         "track_gain", "track_offset", "track_droop",
@@ -59,7 +60,8 @@ module rubato_model (
     real value [PARAMS];
 
     real ut, vrefl, vrefh;
-    real unit_ispec, unit_n, unit_vt0, unit_c;
+    real unit_ispec, unit_n, unit_vt0, unit_dibl, unit_c;
+    real line_held, line_level;
     real half_ispec, half_c;
     real gate_delay, gate_tau;
     real track_gain, track_offset, track_droop;
@@ -140,7 +142,10 @@ module rubato_model (
         unit_ispec = param("unit_ispec");
         unit_n = param("unit_n");
         unit_vt0 = param("unit_vt0");
+        unit_dibl = param("unit_dibl");
         unit_c = param("unit_c");
+        line_held = param("line_held");
+        line_level = param("line_level");
         half_ispec = param("half_ispec");
         half_c = param("half_c");
         gate_delay = param("gate_delay");
@@ -165,12 +170,14 @@ module rubato_model (
 
         if (ut <= 0 || unit_n <= 0 || unit_ispec <= 0 || unit_c <= 0 || half_ispec <= 0
             || half_c <= 0 || gate_tau <= 0 || step_fraction <= 0 || step_fraction > 0.5
-            || noise_rms < 0 || decision_delay < 0 || vrefh <= vrefl)
+            || noise_rms < 0 || unit_dibl < 0 || decision_delay < 0 || vrefh <= vrefl)
             $fatal(1, "rubato_model: %s holds a value out of range", path);
     end
 
     // EKV drain current in saturation, I = Ispec ln^2(1 + exp((Vp - Vs)/(2 UT))),
-    // Vp = (Vg - Vt0)/n, gate and source referred to the bulk
+    // with the pinch-off voltage Vp = (Vg - Vt0 + dibl (Vd - Vs))/n, every
+    // voltage referred to the bulk. The drain term is the barrier lowering of
+    // the short M1, which makes the current fall faster as the source rises.
     function automatic real softplus(input real y);
         if (y > 30.0)
             return y + $exp(-y);
@@ -179,20 +186,25 @@ module rubato_model (
         return $ln(1.0 + $exp(y));
     endfunction
 
-    function automatic real drain_current(input real ispec, input real vg, input real vs);
+    function automatic real inversion(input real vg, input real vs, input real vd);
+        return ((vg - unit_vt0 + unit_dibl * (vd - vs)) / unit_n - vs) / (2.0 * ut);
+    endfunction
+
+    function automatic real drain_current(input real ispec, input real vg, input real vs,
+                                          input real vd);
         real q;
-        q = softplus(((vg - unit_vt0) / unit_n - vs) / (2.0 * ut));
+        q = softplus(inversion(vg, vs, vd));
         return ispec * q * q;
     endfunction
 
-    // Voltage by which Vs must rise to change the current by a factor e: UT in
-    // weak inversion, half the overdrive in strong inversion.
-    function automatic real current_scale(input real vg, input real vs);
+    // Voltage by which Vs must rise to change the current by a factor e: about
+    // UT in weak inversion and half the overdrive in strong inversion.
+    function automatic real current_scale(input real vg, input real vs, input real vd);
         real y;
-        y = ((vg - unit_vt0) / unit_n - vs) / (2.0 * ut);
+        y = inversion(vg, vs, vd);
         if (y < -30.0)
-            return ut;
-        return ut * softplus(y) * (1.0 + $exp(-y));
+            return ut / (1.0 + unit_dibl / unit_n);
+        return ut * softplus(y) * (1.0 + $exp(-y)) / (1.0 + unit_dibl / unit_n);
     endfunction
 
     // Gate of a unit: on its tap from the end of reset, then after the drivers'
@@ -205,16 +217,25 @@ module rubato_model (
         return level - droop * (t - t_edge) + (tap - level) * $exp(-(t - t_edge) / gate_tau);
     endfunction
 
+    // Drain of a unit: its line sits at line_held until the hold releases it
+    // and then at the cascode level.
+    function automatic real drain_voltage(input real t, input real t_release);
+        return t < t_release ? line_held : line_level;
+    endfunction
+
     // Source node of a unit, C dVs/dt = I (equation 3 with the EKV current),
     // integrated by the midpoint rule from Vs at t_start to t_end. Steps let Vs
     // move a fraction of current_scale, so they grow with t as the current
-    // falls (equation 8), and they stay short while the gate moves.
+    // falls (equation 8), stay short while the gate moves and end on the
+    // release of the lines.
     function automatic real integrate(input real ispec, input real c, input real tap,
                                       input real level, input real droop, input real vs_start,
-                                      input real t_start, input real t_edge, input real t_end);
+                                      input real t_start, input real t_edge,
+                                      input real t_release, input real t_end);
         real t;
         real vs;
         real vg;
+        real vd;
         real current;
         real dt;
         real middle;
@@ -223,17 +244,20 @@ module rubato_model (
         vs = vs_start;
         while (t < t_end) begin
             vg = gate_voltage(tap, level, droop, t, t_edge);
-            current = drain_current(ispec, vg, vs);
-            dt = step_fraction * c * current_scale(vg, vs) / current;
+            vd = drain_voltage(t, t_release);
+            current = drain_current(ispec, vg, vs, vd);
+            dt = step_fraction * c * current_scale(vg, vs, vd) / current;
             if (t >= t_edge && t < t_edge + 5.0 * gate_tau && dt > 0.5 * gate_tau)
                 dt = 0.5 * gate_tau;
+            if (t < t_release && t + dt > t_release)
+                dt = t_release - t;
             if (t + dt > t_end)
                 dt = t_end - t;
             if (dt < 1e-16)
                 dt = 1e-16;
             middle = t + 0.5 * dt;
-            vg = gate_voltage(tap, level, droop, middle, t_edge);
-            current = drain_current(ispec, vg, vs + 0.5 * dt * current / c);
+            current = drain_current(ispec, gate_voltage(tap, level, droop, middle, t_edge),
+                                    vs + 0.5 * dt * current / c, drain_voltage(middle, t_release));
             vs = vs + dt * current / c;
             t = t + dt;
         end
@@ -254,12 +278,14 @@ module rubato_model (
     real t_sample;
     real t_reset;
     real t_select;
+    real t_hold_end;
 
     initial begin
         held = 0.0;
         t_sample = 0.0;
         t_reset = 0.0;
         t_select = 0.0;
+        t_hold_end = 0.0;
     end
 
     always @(negedge ph_track) begin
@@ -273,6 +299,9 @@ module rubato_model (
     always @(posedge ph_sel)
         t_select = $realtime * 1e-9;
 
+    always @(negedge ph_hold)
+        t_hold_end = $realtime * 1e-9;
+
     // folding lines and comparators
     real line_current [10];
     logic decision [PAIRS];
@@ -283,10 +312,12 @@ module rubato_model (
     real tap_key;
     real half_current;
     real half_key;
+    real release_key;
 
     initial begin
         tap_key = -1.0;
         half_key = -1.0;
+        release_key = -1.0;
         for (int k = 0; k < PAIRS; k++)
             decision[k] = 1'b0;
         {g3, g2, g1, ha, hb} = 5'b0;
@@ -299,6 +330,7 @@ module rubato_model (
     always @(posedge ph_intg) begin
         real t_decision;
         real t_edge;
+        real t_release;
         real level;
         real ispec;
         real c;
@@ -308,23 +340,28 @@ module rubato_model (
 
         t_decision = $realtime * 1e-9 + decision_delay;
         t_edge = t_select + gate_delay;
+        t_release = t_hold_end + gate_delay;
+        if (t_release < t_edge)
+            t_release = t_decision;
         if (t_edge - t_reset != tap_key) begin
             for (int u = 0; u < UNITS; u++) begin
                 ispec = HALF[u] ? half_ispec : unit_ispec;
                 c = HALF[u] ? half_c : unit_c;
                 tap_vs[u] = integrate(ispec, c, tap_voltage(TAP[u]), 0.0, 0.0, 0.0,
-                                      t_reset, t_edge, t_edge);
+                                      t_reset, t_edge, t_release, t_edge);
             end
             tap_key = t_edge - t_reset;
             half_key = -1.0;
         end
 
         // half units all step from tap 0 to vrefh
-        if (t_decision - t_edge != half_key) begin
+        if (t_decision - t_edge != half_key || t_release - t_edge != release_key) begin
             vs = integrate(half_ispec, half_c, vrefl, vrefh, 0.0, tap_vs[UNITS - 1],
-                           t_edge, t_edge, t_decision);
-            half_current = drain_current(half_ispec, vrefh, vs);
+                           t_edge, t_edge, t_release, t_decision);
+            half_current = drain_current(half_ispec, gate_voltage(vrefl, vrefh, 0.0, t_decision,
+                                         t_edge), vs, drain_voltage(t_decision, t_release));
             half_key = t_decision - t_edge;
+            release_key = t_release - t_edge;
         end
 
         for (int k = 0; k < 10; k++)
@@ -335,9 +372,10 @@ module rubato_model (
                 current = half_current;
             else begin
                 vs = integrate(unit_ispec, unit_c, tap_voltage(TAP[u]), level, track_droop,
-                               tap_vs[u], t_edge, t_edge, t_decision);
+                               tap_vs[u], t_edge, t_edge, t_release, t_decision);
                 current = drain_current(unit_ispec, gate_voltage(tap_voltage(TAP[u]), level,
-                                        track_droop, t_decision, t_edge), vs);
+                                        track_droop, t_decision, t_edge), vs,
+                                        drain_voltage(t_decision, t_release));
             end
             line_current[LINE[u]] += current;
         end

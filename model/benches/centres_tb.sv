@@ -38,7 +38,7 @@ module centres_tb;
                 wrong++;
         end
         $display("wrong_codes = %0d", wrong);
-        $finish;
+        $finish(0);
     end
 
 endmodule

@@ -72,7 +72,7 @@ module sine_tb;
                 recorded++;
                 if (recorded == samples) begin
                     $display("end");
-                    $finish;
+                    $finish(0);
                 end
             end
         end
