@@ -77,3 +77,13 @@ test: unit-tests signoff
 
 clean:
 	rm -rf build
+
+# channel model: the model bench at each corner, whose parameter files are
+# committed as model/params/CORNER.txt (a missed SNDR row still leaves them)
+MODEL_CORNERS := tt slow_cold fast_hot
+.PHONY: model
+model: setup rtl layout
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/signoff/model_$$corner; \
+	  cp build/signoff/model_$$corner/spec/model/$$corner/params.txt model/params/$$corner.txt || exit 1; \
+	done

@@ -193,11 +193,12 @@ def integrate(unit, ispec, c, tap, level, droop, vs, t, t_edge, t_release, t_end
     return vs
 
 
-def unit_curve(unit, ispec, c, tap, level, droop, t_reset, t_edge, t_release, times):
+def unit_curve(unit, ispec, c, tap, level, droop, t_reset, t_edge, t_release, times, sources=None):
     """Current of a unit at each of the given times (ascending, after t_reset).
 
     The model integrates the tap interval to t_edge and then the input
-    interval, so a time before t_edge is reached in the same way."""
+    interval, so a time before t_edge is reached in the same way. With
+    sources, the source voltage at each time is appended to it."""
     currents = []
     vs, t = 0.0, t_reset
     for sample in times:
@@ -208,6 +209,8 @@ def unit_curve(unit, ispec, c, tap, level, droop, t_reset, t_edge, t_release, ti
         t = sample
         currents.append(drain_current(unit, ispec, gate_voltage(unit, tap, level, droop, t, t_edge),
                                       vs, drain_voltage(unit, t, t_release)))
+        if sources is not None:
+            sources.append(vs)
     return currents
 
 
@@ -262,7 +265,9 @@ def line_fit(xs, ys):
 
 
 def bounded(value, low, high, name):
-    if not low < value < high:
+    """A fitted value, refused when it ends within 0.1% of the range from a bound."""
+    margin = 1e-3 * (high - low)
+    if not low + margin < value < high - margin:
         raise FitError(f"{name} = {value:.4g} is on or beyond its bound ({low:.4g} to {high:.4g})")
     return value
 
@@ -365,10 +370,16 @@ TAP_SAMPLES = (4e-9, 5e-9)
 INPUT_SAMPLES = (4e-9, 5e-9, 6e-9, 7e-9, 8e-9, 9e-9)
 WEIGHTS = [0.5, 3] + [0.5] * len(INPUT_SAMPLES) + [10]
 
+# The source voltage is fitted too, at the same times, so that the static law
+# holds where the unit actually sits and not only in its current. A miss of
+# SOURCE_SCALE counts as much as a factor e in the current.
+SOURCE_SCALE = 0.05
+
 
 def fit_cases(columns, conversions, unit, line, taps, level=None):
     times = columns["time"]
     current = find_column(columns, f"i({line})")
+    source = find_column(columns, f"v(xa.{unit}_source)")
     cases = []
     for conversion, tap in zip(conversions, taps):
         samples = [conversion["reset"] + t for t in TAP_SAMPLES] \
@@ -376,55 +387,86 @@ def fit_cases(columns, conversions, unit, line, taps, level=None):
         cases.append(dict(tap=tap, level=conversion["level"] if level is None else level,
                           droop=conversion["droop"] if level is None else 0.0,
                           conversion=conversion, times=samples,
-                          simulated=[value_at(times, current, t) for t in samples]))
+                          simulated=[value_at(times, current, t) for t in samples],
+                          sources=[value_at(times, source, t) for t in samples]))
     for case in cases:
         if min(case["simulated"]) <= 0:
             raise FitError(f"{unit}: no current at a sample time of conversion {case['conversion']['k']}")
     return cases
 
 
-def curve_error(unit, ispec, capacitance, cases, delay):
-    total, weight = 0.0, 0.0
+def curve_errors(unit, ispec, capacitance, cases, delay):
+    """Weighted rms of the fit (current and source together), of the log current and of the source (V)."""
+    current_total, source_total, weight = 0.0, 0.0, 0.0
     for case in cases:
         conversion = case["conversion"]
-        edge = conversion["select"] + delay
+        sources = []
         model = unit_curve(unit, ispec, capacitance, case["tap"], case["level"], case["droop"],
-                           conversion["reset"], edge, conversion["hold_end"] + delay, case["times"])
-        for value, simulated, w in zip(model, case["simulated"], WEIGHTS):
-            total += w * math.log(value / simulated) ** 2
+                           conversion["reset"], conversion["select"] + delay, conversion["hold_end"] + delay,
+                           case["times"], sources)
+        for value, simulated, source, simulated_source, w in zip(model, case["simulated"], sources,
+                                                                 case["sources"], WEIGHTS):
+            current_total += w * math.log(value / simulated) ** 2
+            source_total += w * (source - simulated_source) ** 2
             weight += w
-    return math.sqrt(total / weight)
+    return (math.sqrt((current_total + source_total / SOURCE_SCALE ** 2) / (2 * weight)),
+            math.sqrt(current_total / weight), math.sqrt(source_total / weight))
+
+
+def curve_error(unit, ispec, capacitance, cases, delay):
+    return curve_errors(unit, ispec, capacitance, cases, delay)[0]
+
+
+# Ranges of the fitted unit. n and Vt0 are effective values: the fit lumps the
+# gate path's kicks and the drain step into them, and n below 1 has been seen.
+N_RANGE = (0.6, 2.0)
+VT0_RANGE = (-0.5, 0.8)
+DIBL_RANGE = (-0.1, 0.3)
+
+
+def fit_full(cases, common, delay):
+    """Ispec, n, Vt0, barrier lowering and source capacitance of the full unit."""
+    def cost(p):
+        if not (N_RANGE[0] < p[1] < N_RANGE[1] and VT0_RANGE[0] < p[2] < VT0_RANGE[1]
+                and 20 < p[3] < 150 and DIBL_RANGE[0] < p[4] < DIBL_RANGE[1]):
+            return 1e9
+        unit = dict(common, n=p[1], vt0=p[2], dibl=p[4])
+        return curve_error(unit, math.exp(p[0]), p[3] * 1e-15, cases, delay)
+
+    start = [math.log(2e-6), 1.3, 0.33, 60.0, 0.05]
+    best, _ = nelder_mead(cost, start, [0.5, 0.1, 0.05, 5.0, 0.03], rounds=1500)
+    best, _ = nelder_mead(cost, best, [0.1, 0.02, 0.01, 1.0, 0.01], rounds=1500)
+    full = dict(ispec=math.exp(best[0]), n=bounded(best[1], *N_RANGE, "unit_n"),
+                vt0=bounded(best[2], *VT0_RANGE, "unit_vt0"), c=bounded(best[3], 20, 150, "unit_c") * 1e-15,
+                dibl=bounded(best[4], *DIBL_RANGE, "unit_dibl"))
+    unit = dict(common, n=full["n"], vt0=full["vt0"], dibl=full["dibl"])
+    _, full["error"], full["source_error"] = curve_errors(unit, full["ispec"], full["c"], cases, delay)
+    return full
+
+
+def fit_half(cases, common, full, delay):
+    """Ispec and source capacitance of the half unit, on the full unit's n, Vt0 and barrier lowering."""
+    unit = dict(common, n=full["n"], vt0=full["vt0"], dibl=full["dibl"])
+
+    def cost(p):
+        if not 5 < p[1] < 150:
+            return 1e9
+        return curve_error(unit, math.exp(p[0]), p[1] * 1e-15, cases, delay)
+
+    best, _ = nelder_mead(cost, [math.log(full["ispec"] / 2), full["c"] * 0.5e15], [0.3, 3.0], rounds=800)
+    half = dict(ispec=math.exp(best[0]), c=bounded(best[1], 5, 150, "half_c") * 1e-15)
+    _, half["error"], half["source_error"] = curve_errors(unit, half["ispec"], half["c"], cases, delay)
+    return half
 
 
 def fit_units(columns, conversions, ut, vdd, line_level, delay, tau):
-    """EKV parameters and source capacitance of the full unit, then Ispec and C of the half unit."""
+    """The full unit from s8 and s4, then the half unit from the one on g3m."""
     full_cases = fit_cases(columns, conversions, "xs8", "Vg3p", [c[1] for c in CONVERSIONS[1:]]) \
         + fit_cases(columns, conversions, "xs4", "Vg2p", [c[2] for c in CONVERSIONS[1:]])
     half_cases = fit_cases(columns, conversions, "xh3", "Vg3m", [HALF_TAP] * len(conversions), HALF_LEVEL)
     common = dict(ut=ut, tau=tau, held=vdd, line=line_level)
-
-    def full_cost(p):
-        if not (1.0 < p[1] < 2.0 and 0.0 < p[2] < 0.7 and 20 < p[3] < 150 and 0.0 <= p[4] < 0.3):
-            return 1e9
-        unit = dict(common, n=p[1], vt0=p[2], dibl=p[4])
-        return curve_error(unit, math.exp(p[0]), p[3] * 1e-15, full_cases, delay)
-
-    start = [math.log(2e-6), 1.3, 0.33, 60.0, 0.05]
-    best, error = nelder_mead(full_cost, start, [0.5, 0.1, 0.05, 5.0, 0.03], rounds=1500)
-    best, error = nelder_mead(full_cost, best, [0.1, 0.02, 0.01, 1.0, 0.01], rounds=1500)
-    full = dict(ispec=math.exp(best[0]), n=bounded(best[1], 1.0, 2.0, "unit_n"),
-                vt0=bounded(best[2], 0.0, 0.7, "unit_vt0"), c=bounded(best[3], 20, 150, "unit_c") * 1e-15,
-                dibl=best[4], error=error)
-    unit = dict(common, n=full["n"], vt0=full["vt0"], dibl=full["dibl"])
-
-    def half_cost(p):
-        if not 5 < p[1] < 150:
-            return 1e9
-        return curve_error(unit, math.exp(p[0]), p[1] * 1e-15, half_cases, delay)
-
-    best, error = nelder_mead(half_cost, [math.log(full["ispec"] / 2), full["c"] * 0.5e15], [0.3, 3.0], rounds=800)
-    half = dict(ispec=math.exp(best[0]), c=bounded(best[1], 5, 150, "half_c") * 1e-15, error=error)
-    return full, half
+    full = fit_full(full_cases, common, delay)
+    return full, fit_half(half_cases, common, full, delay)
 
 
 # netlist and comparator
@@ -553,9 +595,10 @@ def main():
         gain, offset, droop = track_fit(conversions)
         full, half = fit_units(columns, conversions, ut, vdd, line_level, delay, tau)
         fit_seconds = time.process_time() - fit_started
-        if full["error"] > 0.08 or half["error"] > 0.08:
-            raise FitError(f"unit curves fitted to {100 * full['error']:.1f}% (half unit "
-                           f"{100 * half['error']:.1f}%), more than 8%")
+        for name, fit in (("full", full), ("half", half)):
+            if fit["error"] > 0.08 or fit["source_error"] > 0.03:
+                raise FitError(f"{name} unit fitted to {100 * fit['error']:.1f}% in current and "
+                               f"{1000 * fit['source_error']:.1f} mV in source voltage (limits 8% and 30 mV)")
         charge_full = charge_capacitance(columns, conversions, "xs8", "Vg3p")
         charge_half = charge_capacitance(columns, conversions, "xh3", "Vg3m")
         times = columns["time"]
@@ -598,9 +641,9 @@ def main():
     figures = {
         "unit_ispec_ua": 1e6 * full["ispec"], "unit_n": full["n"], "unit_vt0_v": full["vt0"],
         "unit_dibl": full["dibl"], "unit_c_ff": 1e15 * full["c"], "unit_charge_c_ff": 1e15 * charge_full,
-        "unit_fit_error_pct": 100 * full["error"], "half_ispec_ua": 1e6 * half["ispec"],
+        "unit_fit_error_pct": 100 * full["error"], "unit_fit_source_mv": 1000 * full["source_error"], "half_ispec_ua": 1e6 * half["ispec"],
         "half_c_ff": 1e15 * half["c"], "half_charge_c_ff": 1e15 * charge_half,
-        "half_fit_error_pct": 100 * half["error"], "half_ratio_pct": 100 * (half_ratio - 1),
+        "half_fit_error_pct": 100 * half["error"], "half_fit_source_mv": 1000 * half["source_error"], "half_ratio_pct": 100 * (half_ratio - 1),
         "gate_delay_ps": 1e12 * delay, "gate_tau_ps": 1e12 * tau, "track_gain": gain,
         "track_offset_mv": 1e3 * offset, "track_droop_mv_us": 1e-3 * droop,
         "residual_na": 1e9 * residual_equal, "load_residual_na_ff": 1e9 * 1e-15 * load_residual,

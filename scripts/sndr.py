@@ -5,6 +5,10 @@ import sys
 
 CODES = 16
 
+# A record without the input's tone (a stuck converter) has no finite SNDR; it
+# is reported at this floor, below any limit, with a note on stderr.
+FLOOR_DB = -99.0
+
 
 class RecordError(Exception):
     pass
@@ -63,8 +67,8 @@ def sndr_db(codes, cycles):
     imaginary = sum(value * math.sin(2 * math.pi * cycles * k / count) for k, value in enumerate(centred))
     signal = 2 * (real * real + imaginary * imaginary) / count ** 2
     rest = total - signal
-    if signal <= 0:
-        raise RecordError("no signal in the record")
+    if signal <= 1e-12:
+        return FLOOR_DB
     if rest <= signal * 1e-12:
         raise RecordError("no noise or distortion in the record: not a record of a quantizer")
     return 10 * math.log10(signal / rest)
@@ -79,6 +83,8 @@ def main():
         value = sndr_db(codes, cycles)
     except (OSError, RecordError) as error:
         sys.exit(f"sndr: {error}")
+    if value == FLOOR_DB:
+        print(f"sndr: no tone at bin {cycles} in the codes, reported at {FLOOR_DB} dB", file=sys.stderr)
     print(f"sndr_db = {value:.3f}")
     print(f"sndr_samples = {samples}")
 

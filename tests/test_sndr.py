@@ -78,8 +78,16 @@ def test_incoherent_record_fails():
         sndr.read_record(text)
 
 
-def test_constant_codes_fail():
-    text = "samples = 64\ncycles = 31\n" + "code 7\n" * 64 + "end\n"
-    samples, cycles, codes = sndr.read_record(text)
-    with pytest.raises(sndr.RecordError):
-        sndr.sndr_db(codes, cycles)
+def test_stuck_converter_reads_the_floor(tmp_path):
+    # a converter stuck on one code gives a record with no tone at all
+    path = tmp_path / "stuck.log"
+    path.write_text("samples = 64\ncycles = 31\n" + "code 0\n" * 64 + "end\n")
+    result = run(path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["sndr_db"] == sndr.FLOOR_DB
+    assert "no tone" in result.stderr
+
+
+def test_a_tone_in_another_bin_is_not_signal():
+    codes = quantized(2048, 1001, 0.3)
+    assert sndr.sndr_db(codes, 1007) < -40
