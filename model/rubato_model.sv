@@ -11,7 +11,10 @@
 // offset and line-load imbalance and plus a noise current that is an estimate
 // from .noise. The latches hand the decisions out at ph_lat.
 
-module rubato_model (
+module rubato_model #(
+    // added to the seed, so that the instances of a chip draw their own noise
+    parameter int SEED_OFFSET = 0
+) (
     input  logic ph_track,
     input  logic ph_rst,
     input  logic ph_hold,
@@ -134,6 +137,7 @@ module rubato_model (
             $fatal(1, "rubato_model: no +params=FILE");
         if (!$value$plusargs("seed=%d", seed))
             seed = 1;
+        seed = seed + SEED_OFFSET;
         read_params(path);
 
         ut = param("ut");

@@ -1,7 +1,9 @@
 `timescale 1ns/1ps
 
 // RUBATO channel for logic simulation: the control block driving the model
-module rubato_model_channel (
+module rubato_model_channel #(
+    parameter int SEED_OFFSET = 0
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  real        vin,
@@ -24,7 +26,7 @@ module rubato_model_channel (
         .code, .valid
     );
 
-    rubato_model analog (
+    rubato_model #(.SEED_OFFSET(SEED_OFFSET)) analog (
         .ph_track, .ph_rst, .ph_hold, .ph_sel, .ph_trk, .ph_intg, .ph_lat,
         .vin, .g3, .g2, .g1, .ha, .hb
     );

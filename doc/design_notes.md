@@ -883,3 +883,64 @@ settle and regenerate more slowly at the low storage current of slow_cold,
 which is the likely cause of the extra codes, although we did not show it. A
 lower gm at fast_hot alone, from a storage current that rises less across the
 corners, is the next thing to try.
+
+## Channel model fit
+
+The first fits of the unit used the EKV current with a constant slope factor
+and no drain term, fitted to the current of s8 and s4 in the extracted array
+(`model/benches/units.sp`, tt). They missed the simulated curves by 12 to 16%
+rms, and n ran to its lower bound of 1. Units stepped down by 25 mV lost
+current faster than any n allowed, because the drawn M1 (L 0.25 um) sees its
+barrier lowered as the source rises towards the line. With a barrier-lowering
+term in the pinch-off voltage and the drain step at the hold release, the miss
+fell to 4%, but Vt0 then traded against Ispec freely: at fast_hot the fit gave
+Vt0 = 0 V (and -0.34 V with a wider bound) with the same error, a unit that
+would sit in strong inversion at the decision. We now fit the source voltage
+too, at the same times as the current. That pins the static law where the unit
+actually sits: Vt0 reads 0.47, 0.36 and 0.26 V at slow_cold, tt and fast_hot,
+n 1.08, the half unit's Ispec and C come out half the full unit's, and the
+source is matched within 1.6 to 3.7 mV rms at a current miss of 4.8 to 7.2%.
+The model still makes the strong-inversion start stronger than the drawn unit
+(`doc/model.md`, Model against the unit), because the EKV current has no
+mobility reduction at high overdrive. That stays open.
+
+## Comparator residual in the parameter bench
+
+The `comparator` bench takes 287 s of CPU at tt (17 conversions, 13 rounds),
+more than the parameter bench may spend on every part together. The model's
+own deck (`model/benches/residual.sp`) bisects two paths side by side in nine
+rounds over a window of 41 nA (0.16 nA resolution), one of them with 2 fF more
+on its minus line, and takes 169 to 175 s. It reads -0.08, -0.88 and -0.08 nA
+at tt, slow_cold and fast_hot, where the `comparator` bench read +0.04 nA at
+tt, and 9.9, 14.3 and 10.2 nA of threshold per fF of pair difference.
+
+## SNDR of a stuck converter
+
+With the planted half-unit fault the model reads code 0 for every sample, and
+the first SNDR script refused the record for having no tone. The bench then
+gave no figure, and a fault that crashes its bench is not caught. A record that
+is whole but has no tone at the input's bin is now reported at a floor of
+-99 dB with a note, and a garbled or cut record still fails.
+
+## SNDR of the model at fast_hot
+
+The model bench (commit 2fed02d) gives 23.95 dB at tt, 23.43 dB at
+slow_cold and 22.45 dB at fast_hot against 23 dB, so the row stays open at
+fast_hot. Seeds 2 to 4 of the noise give 22.53, 22.38 and 22.36 dB. Taking
+terms out of the fast_hot parameters, one run each (model, seed 1):
+
+| fast_hot parameters | SNDR (dB) |
+|---|---|
+| as fitted | 22.45 |
+| no comparator noise | 23.09 |
+| no noise, residual or line-load terms | 21.57 |
+| also an ideal track-and-hold | 20.99 |
+
+The units alone set the figure: the model spreads the crossings of the array
+set-up 1.26 LSB at fast_hot (0.99 LSB extracted), and the comparator noise
+estimate (5.05 nA) costs another 0.6 dB. The line-load terms and the
+track-and-hold's gain partly offset the units' errors. The first fit without
+the source voltage (commit b046074) gave 24.33, 23.38 and 23.34 dB at tt,
+slow_cold and fast_hot, but on Vt0 = 0 V at fast_hot, so it was not kept. The model is a measurement of the channel here, so no change to it can
+mend the row; it needs the repairs of the unit's step dependence that the
+array rows already wait for.
