@@ -29,6 +29,8 @@ def test_known_run():
     offset = row(result.stdout, "offset_t01")
     assert "|  | 3.5 (sigma of 10 samples) | 7.25 (sigma of 10 samples) |" in offset
     assert row(result.stdout, "inl_tight").endswith("| stretch, printed only (missed) |")
+    assert row(result.stdout, "comparator_residual") == ("| comparator_residual | -1 to 1 nA | 0.04 |  |  "
+                                                         "| transistors, schematic | met |")
 
 
 def test_garbled_value_fails(tmp_path):

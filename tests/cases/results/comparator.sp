@@ -1,0 +1,3 @@
+results case: a block deck
+.include ../ip/comparator.sp
+.end

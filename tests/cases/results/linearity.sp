@@ -1,0 +1,3 @@
+results case: a channel deck
+.include ../ip/channel.sp
+.end
