@@ -196,7 +196,7 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
      - A code-density run at tt (96 levels a sixth of an LSB apart) never reads code 8: 0.734 and 0.741 V read 6 after 0.728 V read 7, and 0.747 V reads 9. The bisection puts t8 at 741.28 mV and t9 at 743.58 mV and reports no missing code, because once ha has flipped both searches test g3.
      - serious
      - The ``linearity`` bench converts once at the middle of every bisected code, approached from below and from above, after the bisection, and ``missing_codes`` counts every code that does not read itself both ways. The codes read are printed. The density case is a test of the measurement (codes 7, 6, 6, 9 give one missing code).
-     - ``linearity`` at every corner; at tt the middle of code 8 reads 9 from below and 6 from above (``signoff sim`` of the new bench, extracted array and ladder). ``tests/test_measure.py``.
+     - ``linearity`` at every corner (CI run of ac3a2db, extracted array and ladder): code 8 is missing at tt and fast_hot (its middle reads 9 from below and 6 from above) and codes 7, 8 and 9 at slow_cold. ``tests/test_measure.py``.
    * - R6-2
      - At 0.734 V after 0.98 V a latch decides in the last 0.5 ns of c7: its outputs decode to 7 at 0.5 ns before the register edge, but the register holds 6.
      - serious
@@ -206,7 +206,7 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
      - Twelve of fifteen transitions sit high at tt, by +18.4 mV on average and up to +41 mV (t8), with the extracted array and ladder. About half is the line-load imbalance of R6-4; about +25 mV is common, 11 mV of it from the array; the rest was not traced.
      - serious
      - Open. The real-number model carries each pair's extracted line-load imbalance and the unit's current in every region, and the ``agreement`` bench holds its transitions to the transistors'. Tracing the rest of the common rise is part of the accuracy work that follows.
-     - ``agreement`` at tt (row ``model_agreement``).
+     - ``agreement`` at tt (row ``model_agreement``): the model sits up to 1.06 LSB below the transistors (CI run of ac3a2db), so the row is open.
    * - R6-4
      - The lines sit at vdda while held and drop about 0.25 V to the cascode level at release; with 1 uA sources that charge still settles at the decision, so 1.32 fF on one line moves the residual by 12.9 nA, about 10 mV a fF. The drawn pairs differ by 0.34 to 1.32 fF.
      - serious
@@ -231,4 +231,4 @@ signoff/rubato.toml BENCH --corner CORNER`` repeats any of them.
      - The last whole CI run took 92 of the 120 minutes CI allows, 24 linearity runs in three rounds of eight, and the agreement, model and flow benches add their own time.
      - serious
      - The linearity bisection brackets every transition with one sweep and bisects four rounds inside the bracket, which pays for the 30 conversions of R6-1 (111 frames against 123). The agreement bench bisects fewer rounds, and the model's block simulations are short. The 100 ps maximum step was compared with 50 ps at tt and slow_cold (``doc/design_notes.md``).
-     - The whole CI run (README, Simulation time).
+     - The whole CI run of ac3a2db: 95 minutes on 8 cores, 83 of them in the benches of the rows (README, Simulation time).

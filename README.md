@@ -23,71 +23,50 @@ clk 200 MHz ─► rubato_ctrl (SystemVerilog) ─► rubato_drivers ─► T/H,
 
 ## Results
 
-Figures from one whole CI run (`.ci/run` of commit 571313e in a clean clone,
-92 minutes on 8 cores), with the extracted array and ladder and the other
-blocks' schematics, nominal devices unless the row says seeds. The full table
-of every row and corner is `build/signoff/rubato/spec/table.md` after
+Figures from one whole CI run (the `.ci/run` of commit ac3a2db in a clean
+clone with an empty HOME), with the extracted array and ladder and the other
+blocks' schematics, nominal devices unless the row says seeds.
+`doc/datasheet.md` gives every row of the specification at each corner, with
+its source; the full table is `build/signoff/rubato/spec/table.md` after
 `make test`.
 
-| figure | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| ramp code errors (18 conversions) | 0 | 9 | 13 | 7 | open |
-| start-up code errors (6 conversions after reset) | 0 | 3 | 4 | 3 | open |
-| DNL, worst (LSB) | 0.5 | 1.46 | no figure | 1.95 | open |
-| INL, worst, end points (LSB) | 0.6 | 1.33 | no figure | 1.82 | open |
-| missing codes | 0 | 0 | no figure | 1 | open |
-| offset sigma of a transition, 10 seeds (mV) | 6 | | no figure | no figure | open |
-| power, vdda and ladder (uW) | 300 | 108.4 | | | met (row at tt) |
-| comparator offset sigma, 10 seeds (nA) | 1.5 | 12.2 | | | open |
-| DNL at 50 MS/s, stretch (LSB) | 0.5 | no figure | | | printed only |
-| SNDR near Nyquist, model (dB) | 23 | | | | model not built |
+| figure | limit | tt | slow_cold | fast_hot | from | status |
+|---|---|---|---|---|---|---|
+| ramp code errors (18 conversions) | 0 | 9 | 13 | 7 | transistors | open |
+| start-up code errors (6 conversions after reset) | 0 | 3 | 4 | 3 | transistors | open |
+| DNL, worst (LSB) | 0.5 | 1.46 | 1.14 | 1.91 | transistors | open |
+| INL, worst, end points (LSB) | 0.6 | 1.34 | 1.55 | 1.81 | transistors | open |
+| missing codes, read from conversions | 0 | 1 | 3 | 1 | transistors | open |
+| offset sigma of a transition, 10 seeds (mV) | 6 | | no figure | no figure | transistors | open |
+| SNDR near Nyquist (dB) | at least 23 | 23.95 | 23.43 | 22.45 | model | open at fast_hot |
+| model transitions against the transistors (LSB) | 0.25 | 1.06 | | | model and transistors | open |
+| power, vdda and ladder (uW) | 300 | 108.4 | | | transistors | met |
+| logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | Icarus | met |
+| setup and hold slack at 200 MHz, slow and fast (ns) | 0 | 0.594, 0.178 | | | OpenROAD, routed | met |
+| route violations | 0 | 0 | | | OpenROAD, routed | met |
+| DNL at 50 MS/s, stretch (LSB) | 0.5 | no figure | | | transistors | printed only |
 
-"No figure" means that the linearity bisection ended transitions on its
-window's edge, which the measurement refuses: transitions 1 to 7 at slow_cold,
-and in every slow_cold seed and six of the ten fast_hot seeds; transitions 1
-to 4 and 8 of the 50 MS/s run. On the schematics of the array and ladder, the
-whole CI run of commit d400d6b read 0, 6 and 5 codes wrong in the ramp, 0.74
-and 0.84 LSB of DNL and 0.42 and 0.52 LSB of INL (tt and fast_hot) at 83.0 uW.
-What the wiring of the drawn blocks does is traced in `doc/design_notes.md`
-(Extracted array with the new input stage).
+"Transistors" is the whole channel in ngspice with the extracted array and
+ladder. The offset rows have no figure because 5 of the 20 seeded runs leave
+transitions outside the sweep (the datasheet gives the sigma over the other
+seeds, 16 to 75 mV), and at 50 MS/s the channel never reads above 12. On the
+schematics of the array and ladder, the whole CI run of commit d400d6b read 0,
+6 and 5 codes wrong in the ramp, 0.74 and 0.84 LSB of DNL and 0.42 and 0.52 LSB
+of INL (tt and fast_hot) at 83.0 uW.
 
 Corners: tt is typical at 1.2 V and 27 C, slow_cold is ss at 1.08 V and -20 C,
 fast_hot is ff at 1.32 V and 85 C.
 
-### Simulation time
-
-One `linearity` run (123 frames of the whole channel and a 15-cycle readout,
-5.0 us of transient) took 1,056 and 1,194 s of analysis in two runs at tt with
-a relative tolerance of 3e-4, the KLU solver and a 100 ps maximum step, about
-18 to 20 CPU minutes against a budget of 10 (schematic, with four to eight
-ngspice runs sharing the 8-core machine). The same run at 1e-4 took 1,765 s.
-KLU gives the same transitions as the default solver and saves no measurable
-time here. A longer maximum step or a looser truncation tolerance cut the time
-to 983 s (200 ps), 896 s (1 ns) and 675 s (1 ns with xtrtol 3), but each moved
-transition 2 by 13.44 mV, far beyond the 1 mV that a solver setting may move a
-transition, so none is used (`doc/design_notes.md`, Run time of the linearity
-bench). The time is all in the transient of the channel, which had 474
-transistors with the first input stage (112 of them in the drivers and 155 in
-the array) evaluated with the PSP models; the new input stage adds its series
-switches and drain mux. A whole `signoff run` makes 24 linearity runs (three corners,
-ten seeds at each of slow_cold and fast_hot, the 50 MS/s stretch), three rounds
-of eight on 8 cores. At 1,056 s a run that is 53 minutes for the linearity runs
-alone, and at the 1,818 s seen with eight runs sharing the machine it is 91
-minutes, against an aim of 30 for the whole CI run. The last whole CI run, with
-the extracted array and ladder, took 92 minutes, 5,139 s of them in the spec
-rows' benches and 316 s in the planted fault, against the 120 minutes that CI
-allows. The extraction costs no measurable time: a linearity run at tt with
-both blocks extracted took about 20 CPU minutes, as on the schematics.
-
 ## What it needs
 
 The tests run on a machine with the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45
-with its XSPICE `d_cosim` and the Icarus bridge (`ivlng`), Icarus Verilog and
-the project's sign-off command `signoff`. `signoff` is the project's sign-off:
-it runs the benches at the corners of `signoff/rubato.limits.toml` and holds
-each figure to its row. Its last line is the verdict, and only `SIGNOFF PASS` is
-signed off; `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`.
+with its XSPICE `d_cosim` and the Icarus bridge (`ivlng`), Icarus Verilog,
+KLayout, OpenROAD with Yosys and the OpenROAD flow scripts under `FLOW_HOME`,
+and the project's sign-off command `signoff`. `signoff` is the project's
+sign-off: it runs the benches at the corners of `signoff/rubato.limits.toml`
+and holds each figure to its row. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending`.
 
 Set-up on a fresh machine, from the project root (both targets below also run
 it themselves when needed):
@@ -100,14 +79,43 @@ The main job, the typical-corner ramp of the whole channel:
     make ramp
 
 The tests (measurement unit tests, then `signoff run` on every configuration,
-about 96 minutes on 8 cores):
+95 minutes on 8 cores in the last CI run):
 
     make test
 
 `make bench BENCH=unit CORNER=slow_cold` runs one bench at one corner,
-`make linearity` the bisection at the typical corner, and `make crossings` the
-block benches at the crossings of the specification's ranges (outside CI; the
-results are in `doc/crossings.md`).
+`make linearity` the bisection at the typical corner, `make agreement` the
+model against the transistors, `make model` the model's parameter bench at the
+three corners (it rewrites `model/params/`), `make logic` and `make flow` the
+control block's bench and its OpenROAD flow, `make power` the power by block,
+and `make crossings` the block benches at the crossings of the specification's
+ranges (outside CI; the results are in `doc/crossings.md`).
+
+## Simulation time
+
+The last whole CI run (`.ci/run` of commit ac3a2db in a clean clone with an
+empty HOME, 8 cores) took 95 minutes from install to verdict, against the 100
+that CI may use of its 120. Of those, the benches of the specification's and
+the blocks' rows took 5,007 s (83 minutes), the planted faults 610 s, and the
+array and ladder configurations (DRC, LVS, extraction and their rows) and the
+unit tests the rest.
+
+The time is nearly all in the 24 linearity runs of the whole channel: the three
+corners, ten mismatch seeds at each of slow_cold and fast_hot, and the 50 MS/s
+stretch. They ran three rounds of eight. One run is now 110 frames of 40 ns
+(an 18-point sweep, four rounds of bisection and 30 conversions at the code
+middles), against 123 frames with the old eight-round bisection. It takes about
+1,030 s of analysis at tt alongside other runs and 20 to 26 CPU minutes with
+eight runs sharing the machine. At 1.08 V (slow_cold) the deck takes a 50 ps
+maximum step, because 100 ps moved transition 3 by 1.17 mV there, which costs
+those eleven runs about 13% (`doc/design_notes.md`, Maximum step of the channel
+benches). The agreement bench adds one 81-frame transistor bisection at tt
+(692 s of analysis) and its parameter run. The model bench takes about 4
+minutes of one core at each corner and again for the planted half-unit fault,
+and the flow 81 s for both clocks on 2 cores. A relative tolerance of 3e-4 and
+the KLU solver are used in the channel decks; longer steps moved transition 2
+by 13 mV and are not used. The aim of 30 minutes for the whole run is not met;
+it would need far fewer transistor evaluations in each linearity run.
 
 ## Tree
 
@@ -115,12 +123,14 @@ results are in `doc/crossings.md`).
 |---|---|
 | `ip/` | one block a file: ladder, track-and-hold, sigma array, input stage, bias, comparator, latch, drivers and the channel top |
 | `rtl/rubato_ctrl.sv` | 8-cycle sequencer, Gray-to-binary decoder |
-| `benches/` | ngspice decks of the channel (`ramp`, `linearity`, `startup`) and of the blocks (`array`, `unit`, `taps`, `track`, `boot`, `comparator`, `comparator_noise`, `drivers`, and the drawn cells), the control include `ctrl.inc` with the drivers in `phases.inc`, and the bisection logic of the linearity and comparator benches |
+| `model/` | the real-number channel model (`rubato_model.sv`, `rubato_model_channel.sv`), its parameter files by corner and the decks and testbenches of its parameter bench |
+| `benches/` | ngspice decks of the channel (`ramp`, `linearity`, `startup`, `agreement`) and of the blocks (`array`, `unit`, `taps`, `track`, `boot`, `comparator`, `comparator_noise`, `drivers`, and the drawn cells), the control include `ctrl.inc` with the drivers in `phases.inc`, the bisection logic of the linearity and comparator benches, and the control block's testbench and reset test (`logic.sh`) |
+| `flow/` | the control block through the stock OpenROAD flow (`run.sh`, configuration, SDC, timing script) |
 | `layout/` | klayout.db script of the sigma array and the ladder, and the PNG snapshots |
-| `scripts/` | code errors, DNL, INL, missing codes and the window check (`measure.py`), array crossings (`crossings.py`), bootstrap stress (`boot_stress.py`), tap errors (`tap_errors.py`), the track-and-hold fit (`track_fit.py`), comparator offset, decisions, settling and noise (`comparator_figures.py`) |
+| `scripts/` | the measurements of the benches (`measure.py`, `crossings.py`, `boot_stress.py`, `tap_errors.py`, `track_fit.py`, `comparator_figures.py`), the model's parameter fits (`model_params.py`) and SNDR (`sndr.py`), the agreement (`agreement.py`), the figures of the logic bench and the flow, the power by block, the datasheet's results table and plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review, design notes |
-| `tests/` | unit tests of the measurements, with their cases, and the planted faults: the swap mux with its straight and crossed gates exchanged (caught by the `comparator` bench's decisions) and one ladder tap drawn on the wrong segment (caught by LVS) |
+| `doc/` | datasheet, model, control block, design review, design notes, comparator offset terms, crossings |
+| `tests/` | unit tests of the measurements, with their cases and fixtures, and the planted faults: the swap mux with its straight and crossed gates exchanged (caught by the `comparator` bench's decisions), one ladder tap drawn on the wrong segment (caught by LVS), a half unit given the full capacitance in the schematic and the drawing (caught by the model's SNDR) and the xor of ha and hb dropped from the decoder (caught by the `logic` bench) |
 
 ## Departures from the specification's block list
 
@@ -140,20 +150,22 @@ vrefh) are described in `doc/datasheet.md` and were reviewed again
 
 ## Status
 
-The sigma array (18,212 um2) and the ladder (14,922 um2, 9,985 of it tap
-capacitors) are drawn by `layout/draw.py` and pass DRC and LVS in their own
-configurations of kind analog (`signoff/rubato_array.toml`,
-`signoff/rubato_ladder.toml`, layouts in `doc/layout_*.png`). Every bench that
-holds them simulates their extraction, and the other blocks from their
-schematics. The drawn wiring costs the channel its accuracy at tt: the ramp
-there reads 9 codes wrong in the CI run of 571313e (extracted array and
-ladder), where the CI run of d400d6b on the schematics read none
-(`doc/design_notes.md`, Extracted array with the new input stage).
+Every block, the control block and the model are built, and every row of the
+specification has its bench. The sigma array (18,212 um2) and the ladder
+(14,922 um2, 9,985 of it tap capacitors) are drawn by `layout/draw.py` and pass
+DRC and LVS in their own configurations of kind analog
+(`signoff/rubato_array.toml`, `signoff/rubato_ladder.toml`, layouts in
+`doc/layout_*.png`). Every bench that holds them simulates their extraction,
+and the other blocks from their schematics.
 
-The repairs of the plan in `doc/architecture.md` were built and measured at
-block level. The repaired bootstrap and the input stage with the swap on small
-nodes are in the channel. The equal intervals, the line hold in both intervals
-and the stiffer ladder put more codes wrong in the ramp than the timing and
-ladder they were to replace, so they wait, as `doc/design_notes.md` records.
-The open rows and parts, with their best
-figures, are in `signoff/pending`, which CI prints.
+The channel converts, but the drawn wiring costs it its accuracy: the ramp at
+tt reads 9 codes wrong with the extracted array and ladder, where the CI run of
+d400d6b on the schematics read none, and code 8 is missing at tt. The review
+of the drawn channel (`doc/design_review.rst`, R6) traces most of it to three
+terms, each of which uses up most of an LSB: the lines' step at the hold
+release times the line imbalance of the drawn pairs, the strong-inversion
+start of the units, and the comparator path's mismatch. Their repairs are the
+next piece of work, which will choose its sizes with the model first. The
+control block meets its logic bench, reset test and slack rows at 200 MHz.
+The open rows and parts, with their best figures, are in `signoff/pending`,
+which CI prints.

@@ -1123,3 +1123,14 @@ the source voltage (commit b046074) gave 24.33, 23.38 and 23.34 dB at tt,
 slow_cold and fast_hot, but on Vt0 = 0 V at fast_hot, so it was not kept. The model is a measurement of the channel here, so no change to it can
 mend the row; it needs the repairs of the unit's step dependence that the
 array rows already wait for.
+
+## Planted half-unit fault against a missed row
+
+The half unit with the full capacitance is aimed at the `sndr` row, the only
+row that the model's figure feeds. In the CI run of ac3a2db the fault took the
+model's SNDR to its -99 dB floor at all three corners, but signoff counted no
+catch, because the row already fails at fast_hot without the fault (22.45 dB
+against 23) and a fault must turn a passing item into a failing one. The fault
+stays in, listed in `signoff/pending` until the `sndr` row is met at every
+corner. It is not aimed at another row, since no other row reads the model, and
+the design is not changed for it.
