@@ -84,7 +84,7 @@ itself both ways is missing.
 |---|---|---|
 | vdda, vssa | supply | 1.2 V analog supply (1.08 to 1.32 V) and ground |
 | vrefh, vrefl | input | ladder supply, 1.000 V and 0.400 V |
-| vin | input | 0.400 to 1.000 V |
+| vin | input | 0.400 to 1.000 V, sampled onto 3 pF while ph_track is high (c7 to c2). Every transistor bench behind these figures, the fit of the model's parameters included, drives vin through 500 ohm. |
 | ph_track, ph_rst, ph_hold, ph_sel, ph_trk, ph_intg, ph_lat | input | phases from rubato_ctrl |
 | g3, g2, g1, ha, hb | output | folding-circuit decisions, full swing |
 
